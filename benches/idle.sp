@@ -1,0 +1,34 @@
+irotrip idle: monitor-mode supply current with the logic as kit cells at transistor level
+.include ../top/irotrip.spice
+.include ../logic/irotrip_logic_cells.spice
+
+* SUPPLY AND CHIP SIDE
+vsupply vdd 0 pwl(0 0 10u {vdd})
+vclk clk_src 0 pulse(0 {vdd} 0 20n 20n 4.98u 10u 60)
+rclk clk_src clk 1k
+ven en_src 0 pwl(0 0 60u 0 60.1u {vdd})
+ren en_src en 10k
+vcal cal_src 0 pwl(0 0.54 650u 0.54 651u 0)
+rcal cal_src vcal 10k
+
+* MONITOR
+xdut vdd 0 vcal clk en rst_n cal_done trim0 trim1 trim2 trim3 trim4 irotrip
+crst rst_n 0 1p
+ccal_done cal_done 0 20f
+ctrim0 trim0 0 20f
+ctrim1 trim1 0 20f
+ctrim2 trim2 0 20f
+ctrim3 trim3 0 20f
+ctrim4 trim4 0 20f
+
+.save v(vdd) v(rst_n) v(cal_done) i(vsupply)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1u 1.6m 0 2u
+wrdata idle.data v(vdd) v(rst_n) v(cal_done)
+meas tran idd_a avg i(vsupply) from=1.1m to=1.6m
+let idd_na = -1e9 * idd_a
+print idd_na
+.endc
+.end

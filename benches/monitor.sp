@@ -1,0 +1,36 @@
+irotrip monitor: power-up, calibration, EN toggle, supply step and slow trips
+.include ../top/irotrip.spice
+.include ../logic/irotrip_logic_cosim.spice
+
+* SUPPLY
+* Both trips are approached at 2 mV/ms over the whole window of the trip rows.
+vsupply vdd 0 pwl(0 0 10u {vdd} 800u {vdd} 900u 1.70 1000u 1.70 1001u 1.55 1100u 1.55
++ 1150u 1.57 81150u 1.73 171150u 1.55)
+
+* CHIP SIDE
+* The clock runs 60 cycles and then stops low. VCAL is removed once the search is over.
+vclk clk_src 0 pulse(0 {vdd} 0 20n 20n 4.98u 10u 60)
+rclk clk_src clk 1k
+ven en_src 0 pwl(0 0 60u 0 60.1u {vdd} 700u {vdd} 700.1u 0 750u 0 750.1u {vdd})
+ren en_src en 10k
+vcal cal_src 0 pwl(0 0.54 650u 0.54 651u 0)
+rcal cal_src vcal 10k
+
+* MONITOR
+xdut vdd 0 vcal clk en rst_n cal_done trim0 trim1 trim2 trim3 trim4 irotrip
+crst rst_n 0 1p
+ccal_done cal_done 0 20f
+ctrim0 trim0 0 20f
+ctrim1 trim1 0 20f
+ctrim2 trim2 0 20f
+ctrim3 trim3 0 20f
+ctrim4 trim4 0 20f
+
+.save v(vdd) v(rst_n) v(cal_done) v(en) v(clk) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.bias_ok)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1u 171.15m 0 20u
+wrdata monitor.data v(vdd) v(rst_n) v(cal_done) v(en) v(clk) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.bias_ok)
+.endc
+.end

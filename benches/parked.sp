@@ -1,0 +1,32 @@
+irotrip parked: power-up to a supply between or below the trips, with the clock and VCAL present
+.include ../top/irotrip.spice
+.include ../logic/irotrip_logic_cosim.spice
+
+* SUPPLY AND CHIP SIDE
+vsupply vdd 0 pwl(0 0 10u {vdd})
+vclk clk_src 0 pulse(0 {vdd} 0 20n 20n 4.98u 10u)
+rclk clk_src clk 1k
+ven en_src 0 pwl(0 0 60u 0 60.1u {vdd})
+ren en_src en 10k
+vcal cal_src 0 0.54
+rcal cal_src vcal 10k
+
+* MONITOR
+xdut vdd 0 vcal clk en rst_n cal_done trim0 trim1 trim2 trim3 trim4 irotrip
+crst rst_n 0 1p
+ccal_done cal_done 0 20f
+ctrim0 trim0 0 20f
+ctrim1 trim1 0 20f
+ctrim2 trim2 0 20f
+ctrim3 trim3 0 20f
+ctrim4 trim4 0 20f
+
+.save v(vdd) v(rst_n)
+.control
+tran 0.1u 1.5m 0 2u
+meas tran rst_peak max v(rst_n) from=10u to=1.5m
+meas tran supply find v(vdd) at=1.4m
+let reset_peak_ratio = rst_peak / supply
+print reset_peak_ratio
+.endc
+.end

@@ -1,0 +1,166 @@
+"""The trip bench: calibrate at 27 C with the logic, then hold the kept code and take the falling trip at the row's temperature.
+
+Both decks share one transistor netlist and differ only in the logic (Icarus through d_cosim, or held sources), so the
+mismatch sample is the same. Each deck prints a 27 C signature taken with the logic in reset (code 0, mux on the divider,
+no hysteresis): the reference at code 0 and the comparator's input offset at its flip in a DC sweep of the supply.
+The bench fails if the two signatures differ by more than 0.1 mV.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SIGNATURE_LIMIT_MV = 0.1
+CALIBRATION_END = 650e-6
+HELD_AT = 100e-6
+FALL_FROM = 1000e-6
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|unable to open input file|"
+                    r"no such command|mismatched|^too (few|many) parameters")
+
+
+class BenchError(Exception):
+    """A simulation failed, printed something unreadable, or the two decks did not simulate the same sample."""
+
+
+STIMULUS = """
+* SUPPLY AND CHIP SIDE
+vsupply vdd 0 pwl(0 0 10u {vdd} 700u {vdd} 800u 1.72 1000u 1.72 91000u 1.54)
+vclk clk_src 0 pulse(0 {vdd} 0 20n 20n 4.98u 10u 60)
+rclk clk_src clk 1k
+ven en_src 0 pwl(0 0 60u 0 60.1u {vdd})
+ren en_src en 10k
+vcal cal_src 0 0.54
+rcal cal_src vcal 10k
+
+* MONITOR
+xdut vdd 0 vcal clk en rst_n cal_done trim0 trim1 trim2 trim3 trim4 irotrip
+crst rst_n 0 1p
+ccal_done cal_done 0 20f
+ctrim0 trim0 0 20f
+ctrim1 trim1 0 20f
+ctrim2 trim2 0 20f
+ctrim3 trim3 0 20f
+ctrim4 trim4 0 20f
+"""
+
+SIGNATURE = """dc vsupply 1.40 1.96 0.5m
+meas dc sig_vref find v(xdut.vref) at={vdd}
+let offset = v(xdut.inp) - v(xdut.inm)
+meas dc sig_offset find offset when v(xdut.good)=0.75 rise=1
+"""
+
+
+def cosim_wrapper(folder):
+    """The d_cosim wrapper with its compiled logic linked into the run folder, since ngspice lowers the case of sim_args."""
+    text = (ROOT / "logic/irotrip_logic_cosim.spice").read_text()
+    paths = re.findall(r"""sim_args\s*=\s*\[\s*"([^"]+)""", text)
+    if not paths:
+        raise BenchError("logic/irotrip_logic_cosim.spice names no sim_args")
+    for number, path in enumerate(paths):
+        target = Path(path.replace("$ROOT", str(ROOT)))
+        if not target.is_file():
+            raise BenchError(f"{target} is missing: run make logic")
+        link = folder / f"cosim{number}.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(target)
+        text = text.replace(f'"{path}"', f'"./{link.name}"', 1)
+    wrapper = folder / "logic_cosim.spice"
+    wrapper.write_text(text)
+    return wrapper
+
+
+def deck(title, header, netlist, logic, vdd, control, params=""):
+    return "\n".join([
+        title, f".include {header}", f".include {netlist}", f".include {ROOT / 'top/irotrip.spice'}", f".include {logic}",
+        f".param vdd={vdd}", params, STIMULUS, ".save v(vdd) v(rst_n) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)"
+        " v(xdut.vref) v(xdut.inp) v(xdut.inm) v(xdut.good)", ".control", control, ".endc", ".end", ""])
+
+
+def calibration_deck(header, netlist, logic, vdd):
+    bits = "\n".join(f"meas tran bit{bit} find v(trim{bit}) at={CALIBRATION_END - 10e-6:g}" for bit in range(5))
+    control = SIGNATURE.format(vdd=vdd) + f"tran 0.1u {CALIBRATION_END:g} 0 2u\nmeas tran supply find v(vdd) at={CALIBRATION_END - 10e-6:g}\n"
+    control += f"meas tran done find v(cal_done) at={CALIBRATION_END - 10e-6:g}\n{bits}\n"
+    return deck("* trip: calibration at 27 C", header, netlist, logic, vdd, control, ".temp 27")
+
+
+def hold_deck(header, netlist, logic, vdd, temperature, code):
+    control = "option temp=27\n" + SIGNATURE.format(vdd=vdd) + f"option temp={temperature:g}\ntran 1u 91m 0 50u\n"
+    control += f"meas tran fall_v find v(vdd) when v(rst_n)=0.8 fall=1 from={FALL_FROM:g}\n"
+    return deck(f"* trip: code {code} held at {temperature:g} C", header, netlist, logic, vdd, control,
+                f".param held_code={code} held_at={HELD_AT:g}")
+
+
+def values(text, names, what):
+    """The named 'name = number' lines of an ngspice log; every one must be there and be a number."""
+    found = {}
+    for name in names:
+        match = re.findall(rf"(?im)^\s*{name}\s*=\s*(\S+)", text)
+        if not match:
+            raise BenchError(f"{what} printed no {name}")
+        if not re.fullmatch(NUMBER, match[-1]):
+            raise BenchError(f"{what} printed {name} = {match[-1]}, which is no number")
+        found[name] = float(match[-1])
+    return found
+
+
+def code_of(bits, supply):
+    """The trim code from the five bit voltages (trim0 first), each read against half the supply."""
+    if len(bits) != 5 or supply <= 0:
+        raise BenchError("a code needs five bits and a supply above 0 V")
+    return sum(1 << bit for bit, level in enumerate(bits) if level > supply / 2)
+
+
+def signature_difference_mv(first, second):
+    """The larger difference, in mV, of the two signatures (reference and offset, in volts)."""
+    return max(abs(first[name] - second[name]) for name in ("sig_vref", "sig_offset")) * 1e3
+
+
+def simulate(path, what):
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    text = done.stdout + done.stderr
+    path.with_suffix(".log").write_text(text)
+    if done.returncode != 0 or (bad := ERRORS.search(text)):
+        reason = bad[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"
+        raise BenchError(f"{what} failed ({reason}); see {path.with_suffix('.log')}")
+    return text
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+
+    calibration = folder / "calibration.sp"
+    calibration.write_text(calibration_deck(header, netlist, cosim_wrapper(folder), vdd))
+    text = simulate(calibration, "the calibration deck")
+    first = values(text, ["sig_vref", "sig_offset", "supply", "done", *(f"bit{bit}" for bit in range(5))], "the calibration deck")
+    print(f"signature_vref_mv = {first['sig_vref'] * 1e3:.4f}")
+    print(f"signature_offset_mv = {first['sig_offset'] * 1e3:.4f}")
+    if first["done"] < first["supply"] / 2:
+        print("trip: the search never raised CAL_DONE, so no code is held")
+        print("fall_v = nan")
+        return
+    code = code_of([first[f"bit{bit}"] for bit in range(5)], first["supply"])
+    print(f"kept_code = {code}")
+
+    hold = folder / "hold.sp"
+    hold.write_text(hold_deck(header, netlist, ROOT / "logic/irotrip_logic_held.spice", vdd, temperature, code))
+    text = simulate(hold, "the hold deck")
+    second = values(text, ["sig_vref", "sig_offset"], "the hold deck")
+    difference = signature_difference_mv(first, second)
+    print(f"signature_difference_mv = {difference:.4f}")
+    if difference > SIGNATURE_LIMIT_MV:
+        raise BenchError(f"the two decks' 27 C signatures differ by {difference:.4f} mV, so they did not simulate one sample")
+    fall = re.findall(rf"(?im)^\s*fall_v\s*=\s*({NUMBER})", text)
+    print(f"fall_v = {float(fall[-1]):.6g}" if fall else "fall_v = nan")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, KeyError, ValueError) as error:
+        sys.exit(f"trip: {error}")

@@ -1,0 +1,43 @@
+import pytest
+
+from measure.trip import BenchError, code_of, hold_deck, calibration_deck, signature_difference_mv, values
+
+
+def test_values_reads_numbers_and_takes_the_last():
+    text = "sig_vref = 5.4e-01\nnoise\n  sig_vref   =  5.41e-01 at= 1.8\n"
+    assert values(text, ["sig_vref"], "deck") == {"sig_vref": pytest.approx(0.541)}
+
+
+@pytest.mark.parametrize("text", ["", "sig_vref = failed\n", "sig_vref = 0.5x\n", "other = 1\n"])
+def test_values_refuses_missing_or_garbled_lines(text):
+    with pytest.raises(BenchError):
+        values(text, ["sig_vref"], "deck")
+
+
+def test_code_reads_each_bit_in_place():
+    assert code_of([1.8, 0, 1.8, 0, 1.8], 1.8) == 21
+    assert code_of([0, 0, 0, 0, 1.8], 1.8) == 16
+    assert code_of([0.95, 0.85, 0, 0, 0], 1.8) == 1
+    with pytest.raises(BenchError):
+        code_of([1.8] * 4, 1.8)
+
+
+def test_signature_difference_takes_the_larger_in_either_order():
+    first = {"sig_vref": 0.5400, "sig_offset": 0.0010}
+    second = {"sig_vref": 0.5402, "sig_offset": 0.0015}
+    assert signature_difference_mv(first, second) == pytest.approx(0.5)
+    assert signature_difference_mv(second, first) == pytest.approx(0.5)
+    third = {"sig_vref": 0.5409, "sig_offset": 0.0011}
+    assert signature_difference_mv(first, third) == pytest.approx(0.9)
+    assert signature_difference_mv(third, first) == pytest.approx(0.9)
+
+
+def test_both_decks_share_the_netlist():
+    first = calibration_deck("h.spice", "n.spice", "cosim.spice", 1.8).split("\n")
+    second = hold_deck("h.spice", "n.spice", "held.spice", 1.8, 70, 21).split("\n")
+    elements = lambda lines: [line for line in lines if line[:1] in ("v", "r", "c", "x")]
+    assert elements(first) == elements(second)
+    assert ".include cosim.spice" in first and ".include cosim.spice" not in second
+    assert ".include held.spice" in second and ".param held_code=21 held_at=0.0001" in second
+    assert ".temp 27" in first
+    assert second.index("option temp=27") < second.index("option temp=70")
