@@ -1,9 +1,10 @@
 """The trip bench: calibrate at 27 C with the logic, then hold the kept code and take the falling trip at the row's temperature.
 
 Both decks share one transistor netlist and differ only in the logic (Icarus through d_cosim, or held sources), so the
-mismatch sample is the same. Each deck prints a 27 C signature taken with the logic in reset (code 0, mux on the divider,
-no hysteresis): the reference at code 0 and the comparator's input offset at its flip in a DC sweep of the supply.
-The bench fails if the two signatures differ by more than 0.1 mV.
+mismatch sample is the same. d_cosim runs one analysis a session, so each deck opens with the same 27 C transient
+segment, with the logic in reset (code 0, mux on the divider, no hysteresis): the reference at the corner supply, and
+the comparator's inputs where it flips during a slow sweep of the supply. The bench fails if the two signatures differ
+by more than 0.1 mV.
 """
 
 import os
@@ -14,9 +15,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNATURE_LIMIT_MV = 0.1
-CALIBRATION_END = 650e-6
-HELD_AT = 100e-6
-FALL_FROM = 1000e-6
+SIGNATURE_END = 4.2e-3
+START = 4.3e-3  # EN rises, or the held code is applied
+CALIBRATION_END = 4.95e-3
+FALL_FROM = 5.3e-3
+RUN_END = 95.3e-3
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|unable to open input file|"
                     r"no such command|mismatched|^too (few|many) parameters")
@@ -28,10 +31,11 @@ class BenchError(Exception):
 
 STIMULUS = """
 * SUPPLY AND CHIP SIDE
-vsupply vdd 0 pwl(0 0 10u {vdd} 700u {vdd} 800u 1.72 1000u 1.72 91000u 1.54)
-vclk clk_src 0 pulse(0 {vdd} 0 20n 20n 4.98u 10u 60)
+* The signature sweep runs at 0.1 V/ms, then the search or the held code, then a fall at 2 mV/ms.
+vsupply vdd 0 pwl(0 0 10u 1.40 100u 1.40 3600u 1.75 3700u {vdd} 5000u {vdd} 5100u 1.72 5300u 1.72 95300u 1.54)
+vclk clk_src 0 pulse(0 {vdd} 4.25m 20n 20n 4.98u 10u 60)
 rclk clk_src clk 1k
-ven en_src 0 pwl(0 0 60u 0 60.1u {vdd})
+ven en_src 0 pwl(0 0 4.3m 0 4.3001m {vdd})
 ren en_src en 10k
 vcal cal_src 0 0.54
 rcal cal_src vcal 10k
@@ -47,11 +51,12 @@ ctrim3 trim3 0 20f
 ctrim4 trim4 0 20f
 """
 
-SIGNATURE = """dc vsupply 1.40 1.96 0.5m
-meas dc sig_vref find v(xdut.vref) at={vdd}
-let offset = v(xdut.inp) - v(xdut.inm)
-meas dc sig_offset find offset when v(xdut.good)=0.75 rise=1
+SIGNATURE = """meas tran sig_flip when v(xdut.good)=0.75 rise=1 from=100u to=3600u
+meas tran sig_inp find v(xdut.inp) at=sig_flip
+meas tran sig_inm find v(xdut.inm) at=sig_flip
+meas tran sig_vref find v(xdut.vref) at=4.2m
 """
+SIGNATURE_NAMES = ["sig_vref", "sig_inp", "sig_inm"]
 
 
 def cosim_wrapper(folder):
@@ -81,17 +86,19 @@ def deck(title, header, netlist, logic, vdd, control, params=""):
 
 
 def calibration_deck(header, netlist, logic, vdd):
-    bits = "\n".join(f"meas tran bit{bit} find v(trim{bit}) at={CALIBRATION_END - 10e-6:g}" for bit in range(5))
-    control = SIGNATURE.format(vdd=vdd) + f"tran 0.1u {CALIBRATION_END:g} 0 2u\nmeas tran supply find v(vdd) at={CALIBRATION_END - 10e-6:g}\n"
-    control += f"meas tran done find v(cal_done) at={CALIBRATION_END - 10e-6:g}\n{bits}\n"
+    moment = f"{CALIBRATION_END - 10e-6:g}"
+    control = f"tran 0.1u {CALIBRATION_END:g} 0 2u\n" + SIGNATURE + f"meas tran supply find v(vdd) at={moment}\n"
+    control += f"meas tran done find v(cal_done) at={moment}\n"
+    control += "".join(f"meas tran bit{bit} find v(trim{bit}) at={moment}\n" for bit in range(5))
     return deck("* trip: calibration at 27 C", header, netlist, logic, vdd, control, ".temp 27")
 
 
 def hold_deck(header, netlist, logic, vdd, temperature, code):
-    control = "option temp=27\n" + SIGNATURE.format(vdd=vdd) + f"option temp={temperature:g}\ntran 1u 91m 0 50u\n"
+    control = f"option temp=27\ntran 0.1u {SIGNATURE_END + 50e-6:g} 0 2u\n" + SIGNATURE
+    control += f"option temp={temperature:g}\ntran 0.1u {RUN_END:g} 0 50u\n"
     control += f"meas tran fall_v find v(vdd) when v(rst_n)=0.8 fall=1 from={FALL_FROM:g}\n"
     return deck(f"* trip: code {code} held at {temperature:g} C", header, netlist, logic, vdd, control,
-                f".param held_code={code} held_at={HELD_AT:g}")
+                f".param held_code={code} held_at={START:g}")
 
 
 def values(text, names, what):
@@ -115,8 +122,8 @@ def code_of(bits, supply):
 
 
 def signature_difference_mv(first, second):
-    """The larger difference, in mV, of the two signatures (reference and offset, in volts)."""
-    return max(abs(first[name] - second[name]) for name in ("sig_vref", "sig_offset")) * 1e3
+    """The largest difference, in mV, between the two signatures (reference, and both comparator inputs at its flip)."""
+    return max(abs(first[name] - second[name]) for name in SIGNATURE_NAMES) * 1e3
 
 
 def simulate(path, what):
@@ -137,9 +144,9 @@ def main():
     calibration = folder / "calibration.sp"
     calibration.write_text(calibration_deck(header, netlist, cosim_wrapper(folder), vdd))
     text = simulate(calibration, "the calibration deck")
-    first = values(text, ["sig_vref", "sig_offset", "supply", "done", *(f"bit{bit}" for bit in range(5))], "the calibration deck")
+    first = values(text, [*SIGNATURE_NAMES, "supply", "done", *(f"bit{bit}" for bit in range(5))], "the calibration deck")
     print(f"signature_vref_mv = {first['sig_vref'] * 1e3:.4f}")
-    print(f"signature_offset_mv = {first['sig_offset'] * 1e3:.4f}")
+    print(f"signature_offset_mv = {(first['sig_inp'] - first['sig_inm']) * 1e3:.4f}")
     if first["done"] < first["supply"] / 2:
         print("trip: the search never raised CAL_DONE, so no code is held")
         print("fall_v = nan")
@@ -150,7 +157,7 @@ def main():
     hold = folder / "hold.sp"
     hold.write_text(hold_deck(header, netlist, ROOT / "logic/irotrip_logic_held.spice", vdd, temperature, code))
     text = simulate(hold, "the hold deck")
-    second = values(text, ["sig_vref", "sig_offset"], "the hold deck")
+    second = values(text, SIGNATURE_NAMES, "the hold deck")
     difference = signature_difference_mv(first, second)
     print(f"signature_difference_mv = {difference:.4f}")
     if difference > SIGNATURE_LIMIT_MV:

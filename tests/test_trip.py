@@ -23,11 +23,11 @@ def test_code_reads_each_bit_in_place():
 
 
 def test_signature_difference_takes_the_larger_in_either_order():
-    first = {"sig_vref": 0.5400, "sig_offset": 0.0010}
-    second = {"sig_vref": 0.5402, "sig_offset": 0.0015}
+    first = {"sig_vref": 0.5400, "sig_inp": 0.5110, "sig_inm": 0.5100}
+    second = {"sig_vref": 0.5402, "sig_inp": 0.5115, "sig_inm": 0.5100}
     assert signature_difference_mv(first, second) == pytest.approx(0.5)
     assert signature_difference_mv(second, first) == pytest.approx(0.5)
-    third = {"sig_vref": 0.5409, "sig_offset": 0.0011}
+    third = {"sig_vref": 0.5409, "sig_inp": 0.5111, "sig_inm": 0.5097}
     assert signature_difference_mv(first, third) == pytest.approx(0.9)
     assert signature_difference_mv(third, first) == pytest.approx(0.9)
 
@@ -38,6 +38,6 @@ def test_both_decks_share_the_netlist():
     elements = lambda lines: [line for line in lines if line[:1] in ("v", "r", "c", "x")]
     assert elements(first) == elements(second)
     assert ".include cosim.spice" in first and ".include cosim.spice" not in second
-    assert ".include held.spice" in second and ".param held_code=21 held_at=0.0001" in second
+    assert ".include held.spice" in second and ".param held_code=21 held_at=0.0043" in second
     assert ".temp 27" in first
     assert second.index("option temp=27") < second.index("option temp=70")

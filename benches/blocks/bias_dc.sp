@@ -5,8 +5,10 @@ vsupply VDD 0 {vdd}
 
 * BIAS UNDER TEST WITH ITS MIRROR LOADS
 * Six pMOS units hang on vbp and two nMOS units on vbn in the monitor. One pMOS
-* copy drains through an ammeter to read the unit current.
-xdut VDD 0 vbp vbn bias_ok irotrip_bias
+* copy drains through an ammeter to read the unit current, and vcell reads the
+* cell's own supply current.
+vcell VDD vdd_cell 0
+xdut vdd_cell 0 vbp vbn bias_ok irotrip_bias
 vunit unit 0 0
 xpload0 unit vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpload1 0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -36,12 +38,14 @@ iprobe 0 vbn dc 0 ac 1p
 iprobe_open 0 vbn_open dc 0 ac 1p
 
 .control
-save i(vunit) v(vbn) v(vbn_open) v(VDD) v(bias_ok) v(vbp) v(vbp_open)
+save i(vunit) i(vcell) v(vbn) v(vbn_open) v(VDD) v(bias_ok) v(vbp) v(vbp_open)
 
 * UNIT CURRENT AT THE CORNER SUPPLY
 op
 let bias_unit_na = 1e9 * i(vunit)
 echo "bias_unit_na = $&bias_unit_na"
+let bias_current_na = 1e9 * i(vcell)
+echo "bias_current_na = $&bias_current_na"
 let check = v(vbp_open) - v(vbp)
 let bias_open_error_mv = 1e3 * check
 echo "bias_open_error_mv = $&bias_open_error_mv"
@@ -55,8 +59,6 @@ let bias_return_ratio = ratio[0]
 echo "bias_return_ratio = $&bias_return_ratio"
 
 * CURRENT OVER THE SUPPLY RANGE AND BIAS_OK THRESHOLD
-* Below about 0.3 V every device is off and bias_ok floats with VDD, so the
-* threshold search starts at 0.4 V.
 dc vsupply 0 1.95 0.01
 let supply = v(VDD)
 let current = i(vunit)
@@ -65,8 +67,10 @@ let bias_unit_min_na = 1e9 * vecmin(current * window + 1 * (1 - window))
 let bias_unit_max_na = 1e9 * vecmax(current * window)
 echo "bias_unit_min_na = $&bias_unit_min_na"
 echo "bias_unit_max_na = $&bias_unit_max_na"
-let high = (v(bias_ok) gt 0.5 * supply) * (supply gt 0.4)
-let bias_ok_on_v = vecmin(supply * high + 10 * (1 - high))
+* Below about 0.5 V every device is in leakage and bias_ok may float up with
+* VDD, so the threshold is the supply above which bias_ok stays high.
+let low = v(bias_ok) lt 0.5 * supply
+let bias_ok_on_v = vecmax(supply * low) + 0.01
 echo "bias_ok_on_v = $&bias_ok_on_v"
 let bias_ok_0v7_v = v(bias_ok)[70]
 let bias_ok_1v55_v = v(bias_ok)[155]
