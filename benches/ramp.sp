@@ -2,6 +2,7 @@ irotrip ramp: power-up from 0 V in tramp with EN tied to VDD
 .include ../top/irotrip.spice
 .include ../logic/irotrip_logic_cosim.spice
 .param tramp=1m
+.csparam run_end={tramp+700u}
 
 * SUPPLY AND CHIP SIDE
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
@@ -22,7 +23,9 @@ ctrim3 trim3 0 20f
 ctrim4 trim4 0 20f
 
 * BIAS PROBE
-* A copy of the bias unit device on vbp carries the unit current into an ammeter held at 0.6 V.
+* A copy of the bias unit device on vbp carries the unit current into an ammeter held at 0.6 V. The DC
+* reference of this current is swept by measure.ramp in a second session of this same deck, since the
+* logic in d_cosim serves one analysis a session.
 xprobe probe_drain xdut.vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vprobe probe_drain 0 0.6
 
@@ -30,9 +33,7 @@ vprobe probe_drain 0 0.6
 .control
 set wr_singlescale
 set wr_vecnames
-dc vsupply 0.6 2.0 5m
-wrdata ramp_dc.data i(vprobe)
-tran 0.1u {tramp+700u} 0 5u
+tran 0.1u $&run_end 0 5u
 wrdata ramp_tran.data v(vdd) v(rst_n) v(cal_done) i(vprobe)
 .endc
 .end

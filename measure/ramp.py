@@ -6,16 +6,21 @@ from pathlib import Path
 
 import numpy as np
 
-from .waves import MeasureError, crossings, peak_ratio, read, settle_time
+from .spice import SimulationError, simulate, with_control
+from .waves import MeasureError, crossings, peak_ratio, read, running_mean, settle_time
 
 SETTLE_FROM_V = 1.2  # the bias is timed from the supply passing this level
 RESET_FROM_V = 0.9  # reset must be low from this supply up
 TOLERANCE = 0.10  # share of the DC current
+# The probe's drain current also carries the displacement current of its gate capacitance at every
+# logic edge (nanosecond spikes of several nA). A 2 us running mean leaves the channel current.
+SMOOTHING = 2e-6
 
 
 def bias_settle_us(tran, sweep):
     """Time after the supply passes 1.2 V until the bias current stays within 10% of its DC value at the same supply."""
-    supply, current = tran["v(vdd)"], np.abs(tran["i(vprobe)"])
+    supply = tran["v(vdd)"]
+    current = np.abs(running_mean(tran["time"], tran["i(vprobe)"], SMOOTHING))
     order = np.argsort(sweep["v-sweep"])
     reference = np.interp(supply, sweep["v-sweep"][order], np.abs(sweep["i(vprobe)"])[order])
     if np.any(reference <= 0):
@@ -34,9 +39,25 @@ def reset_peak_ratio(tran):
     return peak_ratio(time, tran["v(rst_n)"], supply, (supply >= RESET_FROM_V) & (time <= end)), bool(done)
 
 
+DC_SWEEP = """
+set wr_singlescale
+set wr_vecnames
+dc vsupply 0.6 2.0 5m
+wrdata ramp_dc.data i(vprobe)
+"""
+
+
+def sweep_supply(folder):
+    """The bias current over a DC sweep of the supply, from the same deck with a DC analysis in place of the ramp."""
+    deck = folder / "ramp_dc.sp"
+    deck.write_text(with_control((folder / "run.sp").read_text(), DC_SWEEP))
+    simulate(deck, "the DC sweep of the ramp deck")
+    return read(folder / "ramp_dc.data", ["v-sweep", "i(vprobe)"])
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    sweep = read(folder / "ramp_dc.data", ["v-sweep", "i(vprobe)"])
+    sweep = sweep_supply(folder)
     tran = read(folder / "ramp_tran.data", ["time", "v(vdd)", "v(rst_n)", "v(cal_done)", "i(vprobe)"])
     ratio, done = reset_peak_ratio(tran)
     if not done:
@@ -53,5 +74,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except MeasureError as error:
+    except (MeasureError, SimulationError) as error:
         sys.exit(f"ramp: {error}")

@@ -9,9 +9,10 @@ by more than 0.1 mV.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from .spice import SimulationError, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNATURE_LIMIT_MV = 0.1
@@ -21,9 +22,6 @@ CALIBRATION_END = 4.95e-3
 FALL_FROM = 5.3e-3
 RUN_END = 95.3e-3
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|unable to open input file|"
-                    r"no such command|mismatched|^too (few|many) parameters")
-
 
 class BenchError(Exception):
     """A simulation failed, printed something unreadable, or the two decks did not simulate the same sample."""
@@ -126,16 +124,6 @@ def signature_difference_mv(first, second):
     return max(abs(first[name] - second[name]) for name in SIGNATURE_NAMES) * 1e3
 
 
-def simulate(path, what):
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    text = done.stdout + done.stderr
-    path.with_suffix(".log").write_text(text)
-    if done.returncode != 0 or (bad := ERRORS.search(text)):
-        reason = bad[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"
-        raise BenchError(f"{what} failed ({reason}); see {path.with_suffix('.log')}")
-    return text
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -169,5 +157,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, KeyError, ValueError) as error:
+    except (BenchError, SimulationError, KeyError, ValueError) as error:
         sys.exit(f"trip: {error}")

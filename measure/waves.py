@@ -98,3 +98,15 @@ def peak_ratio(time, numerator, denominator, where):
 def rising_edges(time, value, level, start, stop):
     """How many times value rises through level within (start, stop]."""
     return sum(1 for moment in crossings(time, value, level, "rise", start, stop) if moment > start)
+
+
+def running_mean(time, value, window):
+    """Mean of value over the window that ends at each time point (shorter at the start of the run)."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    start = np.maximum(time - window, time[0])
+    span = time - start
+    mean = value.copy()
+    inside = span > 0
+    mean[inside] = (area[inside] - np.interp(start[inside], time, area)) / span[inside]
+    return mean

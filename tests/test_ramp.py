@@ -21,8 +21,9 @@ def ramp(settle_after_1v2, tramp=1e-3):
 
 
 def test_settling_is_timed_from_1v2_against_the_dc_value_at_the_same_supply():
-    assert bias_settle_us(ramp(40e-6), sweep()) == pytest.approx(40, abs=0.2)
-    assert bias_settle_us(ramp(80e-6), sweep()) == pytest.approx(80, abs=0.2)
+    # The 2 us running mean reaches 90% of a step from half the current 1.6 us after it.
+    assert bias_settle_us(ramp(40e-6), sweep()) == pytest.approx(41.6, abs=0.2)
+    assert bias_settle_us(ramp(80e-6), sweep()) == pytest.approx(81.6, abs=0.2)
 
 
 def test_settling_is_zero_when_already_inside():

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.waves import MeasureError, at, crossings, first_crossing, peak_ratio, read, rising_edges, settle_time
+from measure.waves import MeasureError, at, crossings, first_crossing, peak_ratio, read, rising_edges, running_mean, settle_time
 
 
 def write(path, text):
@@ -74,3 +74,13 @@ def test_rising_edges_counts_inside_the_window():
     clock = (np.floor(time) % 2 == 1).astype(float)
     assert rising_edges(time, clock, 0.5, 0.0, 10.0) == 5
     assert rising_edges(time, clock, 0.5, 2.0, 6.0) == 2
+
+
+def test_running_mean_removes_a_short_spike_and_keeps_a_step():
+    time = np.linspace(0, 10e-6, 10001)
+    value = np.where(time >= 5e-6, 2.0, 1.0)
+    value[(time > 2e-6) & (time < 2.002e-6)] = 100.0
+    mean = running_mean(time, value, 1e-6)
+    assert np.max(mean[time < 4e-6]) < 1.3
+    assert mean[np.searchsorted(time, 5.5e-6)] == pytest.approx(1.5, abs=0.01)
+    assert mean[-1] == pytest.approx(2.0)
