@@ -1,0 +1,33 @@
+irotrip restart: EN falls after the top bit is kept and VCAL goes away, then both return
+.include ../top/irotrip.spice
+.include ../logic/irotrip_logic_cosim.spice
+
+* SUPPLY
+vsupply vdd 0 pwl(0 0 10u {vdd} 2000u {vdd} 2100u 1.70 2200u 1.70 72200u 1.56)
+
+* CHIP SIDE
+* EN is low from 165 us to 400 us, and VCAL is at 0 V from 170 us to 390 us.
+vclk clk_src 0 pulse(0 {vdd} 0 20n 20n 4.98u 10u 150)
+rclk clk_src clk 1k
+ven en_src 0 pwl(0 0 60u 0 60.1u {vdd} 165u {vdd} 165.1u 0 400u 0 400.1u {vdd})
+ren en_src en 10k
+vcal cal_src 0 pwl(0 0.54 170u 0.54 171u 0 390u 0 391u 0.54 1800u 0.54 1801u 0)
+rcal cal_src vcal 10k
+
+* MONITOR
+xdut vdd 0 vcal clk en rst_n cal_done trim0 trim1 trim2 trim3 trim4 irotrip
+crst rst_n 0 1p
+ccal_done cal_done 0 20f
+ctrim0 trim0 0 20f
+ctrim1 trim1 0 20f
+ctrim2 trim2 0 20f
+ctrim3 trim3 0 20f
+ctrim4 trim4 0 20f
+
+.save v(vdd) v(rst_n) v(cal_done)
+.control
+tran 0.1u 72.2m 0 20u
+meas tran calibrated_at when v(cal_done)=0.8 rise=1
+meas tran trip_fall_v find v(vdd) when v(rst_n)=0.8 fall=1 from=2200u
+.endc
+.end
