@@ -1,0 +1,106 @@
+# irotrip
+
+irotrip is a nanowatt brown-out and power-on-reset monitor for the always-on 1.8 V domain of a SKY130
+power-management chip. It holds an active-low reset while the supply is too low. The falling trip of
+1.62 V is set by the monitor's own 5-bit trim search at start-up, against a 0.54 V calibration
+reference from the chip's bandgap, and the whole monitor draws about 110 nA.
+
+The supply is divided by three with three diode-connected pMOS units, and the tap is compared with a
+trimmed two-transistor reference. The comparator's input pair is two pMOS of identical geometry in
+weak inversion, so at balance their exp(kappa V/UT) terms and their temperature dependence cancel.
+This is the differential subthreshold read-out of floating-gate leakage timers (L. Zhou, P. Sarkar and
+S. Chakrabartty, "Scavenging Thermal-Noise Energy for Implementing Long-Term Self-Powered CMOS Timers",
+section II). At start-up a mux gives the comparator VCAL in place of the tap, at the same common mode,
+and a successive-approximation search trims the reference until the comparator flips, so the
+comparator's offset lies inside the trim. Afterwards the falling trip is 3 x VCAL, and hysteresis,
+applied only while the supply is reported low, raises the rising trip.
+
+```
+ VDD ──┬──────────────┬─────────────────┬──────────────────────────────┐
+       │              │                 │                              │
+   ┌───┴───┐      ┌───┴────┐        ┌───┴─────┐                        │
+   │ bias  │ vbp  │divider │ tap    │  mux    │ inp  ┌────────────┐    │
+   │ beta- ├──┐   │3 x pMOS├───────►│         ├─────►│ comparator │good│
+   │ mult. │  │   │ diodes │        │ VCAL ──►│      │ pMOS pair, ├──┐ │
+   └─┬──┬──┘  │   └────────┘        │ dummy   │ inm  │ hysteresis │  │ │
+     │  │     │   ┌─────────┐ vref  │ switch  ├─────►│            │  │ │
+     │  │     │   │ 2T vref ├──────►│         │      └──▲───▲─────┘  │ │
+     │  │     │   │ 5b trim │       └────▲────┘         │   │ vbp    │ │
+     │  │     │   └────▲────┘            │cal_mode      │   └────────┼─┘
+     │  │bias_ok       │trim[4:0]        │     hyst_en, hyst_force   │
+     │  │       ┌──────┴─────────────────┴──────────────┴─────┐      │
+     │  └──────►│ irotrip_ctrl (SystemVerilog, SAR search)     │◄─────┘ good
+     │  CLK ───►│ kit buffers at every crossing                │
+     │  EN  ───►│                                              ├── TRIM[4:0], CAL_DONE
+     │          └──────────────────────────────────────────────┘
+     │                                                   ┌───────────┐
+     └──────────────────── good, CAL_DONE, EN ──────────►│ reset out │──► RST_N
+                                                         └───────────┘
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | Monitored always-on supply, 1.2 to 1.95 V, which also powers the monitor |
+| VSS | ground | |
+| VCAL | input | 0.54 V from the chip's bandgap. Must be valid whenever EN is high and CAL_DONE is low, and may be removed (0 V or open) afterwards. After CAL_DONE falls (a new power-on), the chip must hold EN low until VCAL has settled |
+| CLK | input | 100 kHz. Must run whenever EN is high and CAL_DONE is low, and may stop afterwards |
+| EN | input | Active high. Low forces RST_N low at once, without a clock, and keeps the held code. While CAL_DONE is low, EN low clears the search and EN high starts a new one |
+| RST_N | output | Active-low reset. Low from VDD = 0.9 V up, and released only after CAL_DONE, with EN high and VDD above the rising trip |
+| CAL_DONE | output | High once the search has finished. Cleared only at power-on |
+| TRIM[4:0] | output | Held trim code. Cleared only at power-on |
+
+## Start-up sequence
+
+1. Below the bias's start-up level bias_ok is low, the logic is held in reset and CAL_DONE is low, so RST_N is low.
+2. At EN high (two synchroniser cycles) the logic holds code 0 with the mux on the divider for 4 cycles, and waits until two samples report the supply above the code-0 trip.
+3. The mux switches to VCAL with hysteresis off and the half-step element on. Each of the 5 bits takes 4 cycles, with the comparator captured 30 us after each code change.
+4. The kept code k is verified: code k-1 must read high and code min(k+2, 31) must read low. A search that ends at code 0 or 31, or fails this check, is repeated.
+5. The mux returns to the divider with the kept code and the hysteresis forced on. CAL_DONE rises only if the comparator then reports the supply above the rising trip.
+6. From then on RST_N follows the comparator and EN without a clock.
+
+From EN to CAL_DONE this takes 37 cycles against the 40 allowed.
+
+## Results
+
+Figures from `signoff run signoff/irotrip.toml`, every block as a schematic (no layout is drawn yet),
+in ngspice with the search logic in Icarus through d_cosim. Mismatch rows use fixed seeds.
+
+RESULTS_TABLE
+
+The model, the drawn core, the logic testbench and the flow are not built yet; `signoff/pending` lists
+them with every row that is not met.
+
+## Use
+
+Two commands do all the set-up on a fresh machine and run the design:
+
+```
+make sim    # the whole monitor at typical; writes doc/monitor_tt.png (supply, RST_N and CAL_DONE)
+make test   # pytest on the measurement code, then the whole sign-off
+```
+
+`make test` is what CI runs (`.ci/run`, which also installs the Debian and Python packages it uses).
+The project needs these tools on the machine: the sign-off command `signoff`, ngspice 45 with d_cosim,
+Icarus Verilog 13, Yosys with read_slang, the SKY130 kit under `$PDK_ROOT`, and Python 3.11 with
+numpy, scipy, pytest and matplotlib (installed by the make targets). Every package named in the
+specification is served.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
+failing item is listed in `signoff/pending`.
+
+CI_TIME
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `cells/` | The six analog leaf cells, one SPICE subcircuit a file |
+| `top/irotrip.spice` | The top level with the kit buffers at every crossing |
+| `rtl/irotrip_ctrl.sv` | The search logic |
+| `logic/` | The logic for ngspice: d_cosim, synthesised kit cells, or a held code |
+| `benches/` | Whole-monitor benches, and block benches under `benches/blocks/` |
+| `measure/` | Measurement code for the benches, tested in `tests/` |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `doc/` | Design review, design failures and plots |
