@@ -47,8 +47,11 @@ xout_p good vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 * and needs no leakage reference. With vbp at VDD, or a supply too low for the pair, alive falls and
 * good is held low. xsense_leak wins when every current is gone, because the sink and the source
 * then carry only their own off-currents.
+* The replica sits in triode with its whole channel on inm, which is vref during the search, so it
+* is kept narrow. At the pair's length it runs at six times the pair's current density and starves
+* before the pair does.
 xsense_src stail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xsense_rep alive inm stail stail sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twice a pair device, fails after the pair
+xsense_rep alive inm stail stail sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate load on the reference
 xsense_bias vbn_local vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
 xsense_dio_a vbn_local vbn_local VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsense_dio_b vbn_local vbn_local VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -36,3 +36,54 @@ Hysteresis of 14.2 mV with a 4:3 width ratio
   The first bias sense compared a replica against transistor leakage, and its output sat at 0.53 V,
   which reads as high at that supply. It now compares against a 5 nA sink mirrored from a local copy
   of the bias, and ``good`` stays low until the supply passes 1.25 to 1.42 V, depending on corner.
+
+Bias
+----
+
+Start-up read 214 us on the 10 us ramp at tt
+  The bias itself settles about 8 us after the supply passes 1.2 V. The block bench's window ran on
+  into a later supply drop, during which vbp must slew with the supply on 10 nA, and its time step of
+  tramp/50 never resolved a 1 us edge. The window now ends where the supply leaves its corner value,
+  the step is a fixed 0.5 us, and the DC reference sweep reaches 2.0 V.
+
+20 uA at ff_hot in the DC sweep
+  This was a false operating point, not the start-up kick. At 1.39 V the solver parked the floating
+  joints between resistor segments at hundreds of volts, where the res_xhigh_po model's body
+  resistance turns negative. The resistor is now one device of l=978 um with no floating joints.
+
+bias_ok high at 0.4 to 0.7 V
+  At those supplies the loop runs starved (vbp near 0, current in the pA to nA range), so the start
+  node is low and nothing clears the detector. A supply qualifier now holds bias_ok low until vbp
+  rises about 0.3 V off VSS. A first qualifier with lvt pull-downs leaked more than its 1/8-unit
+  pull-up below 0.7 V at ff_hot and was replaced by a regular-threshold device.
+
+Hysteresis on bias_ok disturbed start-up
+  An lvt path switched in by bias_ok gave about 0.1 V of hysteresis, but it pulled charge off vbp when
+  it switched, which gave a +24% current spike and a 74.5 us settle on the 1 ms ramp at ss_cold. It
+  was removed, so bias_ok has no hysteresis and rises at 1.04 to 1.29 V, depending on corner.
+
+Reference
+---------
+
+Native over thick-oxide reference pair moved by -77 and +46 mV across corners
+  The first pair (nfet_03v3_nvt over nfet_g5v0d10v5) shifted with two independent device types. A
+  native nMOS over a pMOS diode stack, whose corner shifts cancel, moves by about +-10 mV.
+
+Zero TC at the wrong level
+  Most device pairs reach zero TC at 0.36 to 0.40 V or at 0.66 to 0.75 V. A two-device stack of
+  short pfet_01v8 (l=0.47 um) under natives of w=2.8 l=1.9 um puts zero TC at 0.540 V at mid code.
+
+Step band against range
+  A complementary UT ln(width) trim changes its step by about 1.41 times between 0 C and 70 C in this
+  kit. Reaching +-31 mV at 0 C then forces steps of about 2.8 mV at 70 C, above the 2.5 mV of the
+  block budget. The cell is sized for +-31 mV at 27 C, and the step row misses at 70 C (3.01 mV at tt,
+  3.14 mV at ff_hot) while the range row misses at ss_cold (26.7 and 25.4 mV). The two budget rows
+  cannot both hold with this trim.
+
+Reference settling at ss_cold, 55 us against 20 us
+  The native current at zero VGS falls about ten times at ss and 0 C, to about 0.8 nA, against about
+  0.6 pF on the output, of which the comparator's bias-sense replica is about 205 fF. Moving the trim
+  switches into the source path removed charge kicks but not the slow settling. Shorter natives (l
+  about 1 um) reached about 40 us at 16 to 19 nA at tt but broke the 1 mV line row through DIBL, so
+  the cell was kept. With the search capturing 30 us after each change, the search keeps a wrong bit
+  at ss_cold, its verify step fails, and it repeats without end.

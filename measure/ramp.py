@@ -19,16 +19,17 @@ SMOOTHING = 2e-6
 
 def bias_settle_us(tran, sweep):
     """Time after the supply passes 1.2 V until the bias current stays within 10% of its DC value at the same supply."""
-    supply = tran["v(vdd)"]
-    current = np.abs(running_mean(tran["time"], tran["i(vprobe)"], SMOOTHING))
-    order = np.argsort(sweep["v-sweep"])
-    reference = np.interp(supply, sweep["v-sweep"][order], np.abs(sweep["i(vprobe)"])[order])
-    if np.any(reference <= 0):
-        raise MeasureError("the DC sweep gives no bias current")
-    passed = crossings(tran["time"], supply, SETTLE_FROM_V, "rise")
+    time, supply = tran["time"], tran["v(vdd)"]
+    passed = crossings(time, supply, SETTLE_FROM_V, "rise")
     if not passed:
         raise MeasureError(f"the supply never passes {SETTLE_FROM_V} V")
-    return settle_time(tran["time"], current / reference, 1.0, TOLERANCE, passed[0]) * 1e6
+    current = np.abs(running_mean(time, tran["i(vprobe)"], SMOOTHING))
+    order = np.argsort(sweep["v-sweep"])
+    reference = np.interp(supply, sweep["v-sweep"][order], np.abs(sweep["i(vprobe)"])[order])
+    after = time >= passed[0]
+    if np.any(reference[after] <= 0):
+        raise MeasureError("the DC sweep gives no bias current at a supply that the ramp reaches after 1.2 V")
+    return settle_time(time[after], current[after] / reference[after], 1.0, TOLERANCE, passed[0]) * 1e6
 
 
 def reset_peak_ratio(tran):

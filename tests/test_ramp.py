@@ -30,6 +30,12 @@ def test_settling_is_zero_when_already_inside():
     assert bias_settle_us(ramp(-1e-3), sweep()) == 0.0
 
 
+def test_no_current_below_1v2_in_the_sweep_is_no_fault():
+    low = sweep()
+    low["i(vprobe)"] = np.where(low["v-sweep"] < 1.0, 0.0, low["i(vprobe)"])
+    assert bias_settle_us(ramp(40e-6), low) == pytest.approx(41.6, abs=0.2)
+
+
 def test_a_sweep_without_current_fails():
     dead = sweep() | {"i(vprobe)": np.zeros(281)}
     with pytest.raises(MeasureError):
