@@ -85,5 +85,20 @@ Reference settling at ss_cold, 55 us against 20 us
   0.6 pF on the output, of which the comparator's bias-sense replica is about 205 fF. Moving the trim
   switches into the source path removed charge kicks but not the slow settling. Shorter natives (l
   about 1 um) reached about 40 us at 16 to 19 nA at tt but broke the 1 mV line row through DIBL, so
-  the cell was kept. With the search capturing 30 us after each change, the search keeps a wrong bit
-  at ss_cold, its verify step fails, and it repeats without end.
+  the cell was kept at first. With the search capturing 30 us after each change, the search kept a
+  wrong bit at ss_cold (code 24 while the settled reference at 24 lay above VCAL), its verify step
+  failed, and it repeated without end.
+
+  Three further attempts were recorded. Shrinking the replica from w=12 to w=1 um alone took the
+  block bench only from 55.4 to 52.1 us, because the reference's own 302 fF over about 21.5 nS
+  dominates. Natives of w=1.35 l=1.2 um made the whole monitor calibrate at ss_cold, but the line
+  change at ff_hot rose to 1.10 mV. Natives of w=1.8 l=1.3 um with the small replica cut the cell's
+  capacitance to 190 fF and give 0.72 mV of line change, and the whole monitor now calibrates at every
+  corner. The block row is still missed (51.8 us against 20 us at ss_cold, with its 50 fF estimated wire
+  load), because it asks for a 0.5 mV settle after the largest step, which needs about three times the
+  current. The shorter natives also pull the reference down at ss_cold, so the margin above the top
+  of the ss_cold trim range fell from 13.9 to 10.6 mV.
+
+Single bottom devices spoil the temperature behaviour
+  Single pfet_01v8 bottom units (w=0.42, l from 0.5 to 2.0 um) make the reference drift up by 4 to
+  11 mV at 70 C, and move the zero-TC level to 0.49 to 0.53 V. The two-device stacks were kept.
