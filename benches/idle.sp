@@ -3,8 +3,10 @@ irotrip idle: monitor-mode supply current with the logic as kit cells at transis
 .include ../logic/irotrip_logic_cells.spice
 
 * SUPPLY AND CHIP SIDE
+* The clock has 1 ns edges. With edges of 5 ns or more the kit-cell flops took new data in some runs
+* at transistor level.
 vsupply vdd 0 pwl(0 0 10u {vdd})
-vclk clk_src 0 pulse(0 {vdd} 0 20n 20n 4.98u 10u 60)
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 4.999u 10u 60)
 rclk clk_src clk 1k
 ven en_src 0 pwl(0 0 60u 0 60.1u {vdd})
 ren en_src en 10k

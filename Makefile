@@ -1,0 +1,45 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CTRL_PORTS = clk en bias_ok good trim0 trim1 trim2 trim3 trim4 cal_mode hyst_en hyst_force cal_done
+
+export PDK_ROOT
+export TMPDIR = /tmp
+
+.PHONY: all logic netlist logic-test setup sim test
+
+all: logic netlist
+
+logic: build/irotrip_ctrl.vvp
+
+netlist: build/irotrip_ctrl_cells.spice
+
+build/irotrip_ctrl.vvp: rtl/irotrip_ctrl.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -s irotrip_ctrl -o $@ $<
+
+build/irotrip_ctrl_cells.json: rtl/irotrip_ctrl.sv scripts/synth_ctrl.tcl
+	mkdir -p build
+	yosys -q -l build/irotrip_ctrl_synth.log -c scripts/synth_ctrl.tcl
+
+build/irotrip_ctrl_cells.spice: build/irotrip_ctrl_cells.json scripts/yosys_to_spice.py
+	python3 scripts/yosys_to_spice.py $< $@ --kit $(KIT_SPICE) --ports "$(CTRL_PORTS)"
+
+logic-test: build/irotrip_ctrl_tb.vvp
+	vvp -n build/irotrip_ctrl_tb.vvp
+
+build/irotrip_ctrl_tb.vvp: tests/logic/irotrip_ctrl_tb.sv rtl/irotrip_ctrl.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -s irotrip_ctrl_tb -o $@ $^
+
+# SET-UP, WHOLE-MONITOR RUN AND TESTS
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore numpy scipy pytest matplotlib
+
+sim: setup all
+	signoff sim signoff/irotrip.toml monitor --corner tt --out build/sim/monitor
+	$(PYTHON) -m measure.plot build/sim/monitor/spec/monitor/tt/monitor.data doc/monitor_tt.png
+
+test: setup all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/irotrip.toml

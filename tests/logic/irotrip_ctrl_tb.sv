@@ -1,0 +1,393 @@
+// Self-checking testbench of irotrip_ctrl around a behavioural model of the analog blocks.
+
+`timescale 1ns / 1ns
+
+module irotrip_ctrl_tb;
+
+  localparam real CLOCK_NS = 10000.0;
+  localparam real VREF_CODE0 = 0.509;  // reference at code 0, V
+  localparam real VREF_STEP = 0.002;  // V per code
+  localparam real HYSTERESIS = 0.010;  // at the comparator input, V
+  localparam real SLOWEST_NS = 25000.0;  // comparator settling at 1 mV
+  localparam real BIAS_ON = 0.8;  // bias_ok threshold, V
+  localparam real COMPARATOR_MIN = 1.4;  // below this the comparator has no headroom and reports low, V
+
+  // ANALOG STATE
+  real  vdd = 0.0;
+  real  vcal = 0.54;
+  real  offset = 0.0;  // comparator offset, referred to the reference
+  logic bias_auto = 1'b1;
+
+  // DUT
+  logic       clk = 1'b0;
+  logic       clock_run = 1'b1;
+  logic       bias_ok = 1'b0;
+  logic       en = 1'b0;
+  logic       good = 1'b0;
+  logic [4:0] trim;
+  logic       cal_mode;
+  logic       hyst_en;
+  logic       hyst_force;
+  logic       cal_done;
+
+  irotrip_ctrl dut (.*);
+
+  always #(CLOCK_NS / 2) if (clock_run) clk = ~clk;
+
+  // Icarus returns 1 from $isunknown on a concatenation even when every bit is
+  // known, so unknowns are found by reduction XOR throughout.
+
+  // BEHAVIOURAL ANALOG BLOCKS
+  function automatic real reference(input logic [4:0] code, input logic calibrating);
+    reference = VREF_CODE0 + VREF_STEP * code - (calibrating ? VREF_STEP / 2 : 0.0) + offset;
+  endfunction
+
+  always @(vdd or bias_auto) if (bias_auto) bias_ok = (vdd > BIAS_ON);
+
+  // The comparator output follows its input after a delay that grows as the
+  // overdrive shrinks, 25 us at 1 mV. An unknown control input makes it unknown.
+  real pending_ns = 0.0;
+  always #200 begin
+    real    plus, minus, overdrive, delay_ns;
+    logic   target;
+    logic   hysteresis_on;
+    hysteresis_on = hyst_force | (hyst_en & ~good);
+    plus = cal_mode ? vcal : vdd / 3.0;
+    minus = reference(trim, cal_mode) + (hysteresis_on ? HYSTERESIS : 0.0);
+    overdrive = plus - minus;
+    if ((^{trim, cal_mode, hyst_en, hyst_force}) === 1'bx) begin
+      good = 1'bx;
+      pending_ns = 0.0;
+    end else begin
+      target = (vdd > COMPARATOR_MIN) && (overdrive > 0.0);
+      if (target === good) pending_ns = 0.0;
+      else begin
+        pending_ns += 200.0;
+        delay_ns = SLOWEST_NS * 0.001 / (overdrive < 0.0 ? -overdrive : overdrive);
+        if (delay_ns > SLOWEST_NS) delay_ns = SLOWEST_NS;
+        if (delay_ns < 1000.0) delay_ns = 1000.0;
+        if (pending_ns >= delay_ns || vdd <= COMPARATOR_MIN) begin
+          good = target;
+          pending_ns = 0.0;
+        end
+      end
+    end
+  end
+
+  // BOOKKEEPING
+  int failures = 0;
+  int unknown_outputs = 0;
+  logic check_unknown = 1'b0;
+  logic watch_code = 1'b0;
+  logic [4:0] held_code;
+
+  task automatic fail(input string text);
+    failures++;
+    $display("FAIL %s at %0t ns", text, $time);
+  endtask
+
+  always @(posedge clk or trim or cal_mode or hyst_en or hyst_force or cal_done)
+    if (check_unknown && (^{trim, cal_mode, hyst_en, hyst_force, cal_done}) === 1'bx) begin
+      unknown_outputs++;
+      check_unknown = 1'b0;  // one count per unknown episode
+      $display("FAIL unknown output at %0t ns: trim=%b cal_mode=%b hyst_en=%b hyst_force=%b cal_done=%b",
+               $time, trim, cal_mode, hyst_en, hyst_force, cal_done);
+    end
+
+  // Hysteresis must be off whenever the mux is on VCAL.
+  always @(posedge clk)
+    if (cal_mode === 1'b1 && (hyst_en !== 1'b0 || hyst_force !== 1'b0))
+      fail("hysteresis on during the search");
+
+  // Once CAL_DONE is high the code and flag hold until power-on.
+  always @(trim or cal_done)
+    if (watch_code && bias_ok === 1'b1 && (trim !== held_code || cal_done !== 1'b1))
+      fail($sformatf("held code moved to %0d (cal_done %b)", trim, cal_done));
+
+  // HELPERS
+  function automatic int expected_code();
+    expected_code = 0;
+    for (int code = 0; code < 32; code++)
+      if (vcal > reference(code[4:0], 1'b1)) expected_code = code;
+  endfunction
+
+  task automatic power_on(input real supply);
+    watch_code = 1'b0;
+    en = 1'b0;
+    vdd = 0.0;
+    clock_run = 1'b1;
+    #50000;
+    vdd = supply;
+    #50000;
+  endtask
+
+  // Counts clock edges from EN to CAL_DONE. Returns -1 on a time-out.
+  task automatic run_search(input int limit, output int cycles);
+    cycles = 0;
+    en = 1'b1;
+    while (cal_done !== 1'b1 && cycles < limit) begin
+      @(posedge clk);
+      #1;
+      cycles++;
+    end
+    if (cal_done !== 1'b1) cycles = -1;
+  endtask
+
+  task automatic expect_done(input string name, input int cycles, input int code, input int limit);
+    if (cycles < 0) fail($sformatf("%s: no CAL_DONE", name));
+    else begin
+      if (cycles > limit) fail($sformatf("%s: %0d cycles", name, cycles));
+      if (trim !== code[4:0]) fail($sformatf("%s: code %0d, expected %0d", name, trim, code));
+      if (cal_mode !== 1'b0 || hyst_en !== 1'b1 || hyst_force !== 1'b0)
+        fail($sformatf("%s: done with cal_mode %b hyst_en %b hyst_force %b", name, cal_mode, hyst_en, hyst_force));
+    end
+  endtask
+
+  task automatic hold_code();
+    held_code = trim;
+    watch_code = 1'b1;
+  endtask
+
+  // CASES
+  task automatic case_normal();
+    int cycles;
+    power_on(1.8);
+    vcal = 0.54;
+    offset = 0.003;
+    run_search(60, cycles);
+    expect_done("normal", cycles, expected_code(), 40);
+    if (reference(trim, 1'b0) - vcal > VREF_STEP / 2 || vcal - reference(trim, 1'b0) > VREF_STEP / 2)
+      fail($sformatf("normal: reference %.4f V at code %0d is not centred on VCAL", reference(trim, 1'b0), trim));
+    $display("case normal: %0d cycles, code %0d", cycles, trim);
+  endtask
+
+  task automatic case_enable_after_done();
+    int cycles;
+    power_on(1.8);
+    vcal = 0.531;
+    offset = 0.0;
+    run_search(60, cycles);
+    expect_done("enable after done", cycles, expected_code(), 40);
+    hold_code();
+
+    // VCAL removed and clock stopped, then EN toggled twice
+    vcal = 0.0;
+    clock_run = 1'b0;
+    #100000 en = 1'b0;
+    #100000 en = 1'b1;
+    #100000 clock_run = 1'b1;
+    #200000 en = 1'b0;
+    #50000 en = 1'b1;
+    #500000;
+    watch_code = 1'b0;
+    $display("case enable after done: code %0d", trim);
+  endtask
+
+  task automatic case_enable_before_done();
+    int cycles;
+    power_on(1.8);
+    vcal = 0.55;
+    offset = -0.002;
+
+    // EN low in the settle window, then in the middle of the search
+    en = 1'b1;
+    repeat (4) @(posedge clk);
+    #2000 en = 1'b0;
+    #100;
+    if (cal_mode !== 1'b0 || trim !== 5'd0) fail("EN low in settle did not clear the search");
+    #30000 en = 1'b1;
+    repeat (14) @(posedge clk);
+    #3000 en = 1'b0;
+    #100;
+    if (cal_mode !== 1'b0 || trim !== 5'd0 || hyst_en !== 1'b0 || hyst_force !== 1'b0)
+      fail("EN low in the search did not clear it without a clock edge");
+    #30000;
+    run_search(60, cycles);
+    expect_done("enable before done", cycles, expected_code(), 40);
+    $display("case enable before done: %0d cycles after the last EN, code %0d", cycles, trim);
+  endtask
+
+  task automatic case_missing_vcal();
+    int cycles;
+    int restarts;
+    power_on(1.8);
+    offset = 0.0;
+
+    // VCAL at 0 V ends every search at code 0
+    vcal = 0.0;
+    restarts = 0;
+    en = 1'b1;
+    repeat (5) begin
+      @(negedge cal_mode or posedge cal_done);
+      if (cal_done === 1'b1) break;
+      restarts++;
+    end
+    if (cal_done === 1'b1) fail("missing VCAL: CAL_DONE rose");
+    if (trim !== 5'd0) fail($sformatf("missing VCAL: code %0d after a restart", trim));
+
+    // VCAL above the range ends every search at code 31
+    vcal = 0.65;
+    repeat (4) begin
+      @(negedge cal_mode or posedge cal_done);
+      if (cal_done === 1'b1) break;
+    end
+    if (cal_done === 1'b1) fail("VCAL out of range: CAL_DONE rose");
+
+    // A later valid VCAL still calibrates
+    vcal = 0.54;
+    run_search(100, cycles);
+    expect_done("missing VCAL", cycles, expected_code(), 100);
+    $display("case missing VCAL: %0d restarts at 0 V, then code %0d", restarts, trim);
+  endtask
+
+  int searches = 0;
+  real done_supply = 0.0;
+  always @(posedge cal_mode) searches++;
+  always @(posedge cal_done) done_supply = vdd;
+
+  task automatic case_supply_dip();
+    int cycles;
+    int first;
+    power_on(1.8);
+    first = searches;
+    vcal = 0.551;
+    offset = 0.0;
+
+    // 50 us at 1.2 V across the capture of bit 4
+    en = 1'b1;
+    wait (cal_mode === 1'b1);
+    #5000 vdd = 1.2;
+    #50000 vdd = 1.8;
+    run_search(120, cycles);
+    expect_done("supply dip", cycles, expected_code(), 120);
+    if (searches - first < 2) fail("supply dip: the disturbed search was accepted");
+    $display("case supply dip: %0d searches, code %0d", searches - first, trim);
+  endtask
+
+  task automatic case_vcal_spike();
+    int cycles;
+    int first;
+    power_on(1.8);
+    vcal = 0.52;
+    offset = 0.0;
+    first = searches;
+
+    // VCAL 80 mV high across the capture of bit 4 keeps that bit wrongly
+    en = 1'b1;
+    wait (cal_mode === 1'b1);
+    #5000 vcal = 0.60;
+    #50000 vcal = 0.52;
+    run_search(120, cycles);
+    expect_done("VCAL spike", cycles, expected_code(), 120);
+    if (searches - first < 2) fail("VCAL spike: the disturbed search was accepted");
+    $display("case VCAL spike: %0d searches, code %0d", searches - first, trim);
+  endtask
+
+  task automatic case_slow_ramp();
+    int cycles;
+    real rising_trip;
+    watch_code = 1'b0;
+    en = 1'b0;
+    vdd = 0.0;
+    vcal = 0.54;
+    offset = 0.0;
+    #20000;
+
+    // 0.1 V/ms from 0 V with EN already high, so the first searches end
+    // below the rising trip
+    en = 1'b1;
+    fork
+      begin
+        while (vdd < 1.8) begin
+          #1000 vdd += 0.0001;
+        end
+      end
+      run_search(2000, cycles);
+    join
+    expect_done("slow ramp", cycles, expected_code(), 2000);
+    rising_trip = 3.0 * (reference(trim, 1'b0) + HYSTERESIS);
+    if (cycles > 0 && done_supply < rising_trip)
+      fail($sformatf("slow ramp: CAL_DONE at %.3f V, below the rising trip %.3f V", done_supply, rising_trip));
+    $display("case slow ramp: code %0d, CAL_DONE with the supply at %.3f V", trim, done_supply);
+  endtask
+
+  task automatic case_parked_supply();
+    int cycles;
+    power_on(1.63);
+    vcal = 0.54;
+    offset = 0.0;
+
+    // Between the falling trip (1.62 V) and the rising trip (1.65 V)
+    run_search(150, cycles);
+    if (cycles >= 0) fail($sformatf("parked at 1.63 V: CAL_DONE after %0d cycles", cycles));
+    vdd = 1.70;
+    run_search(60, cycles);
+    expect_done("parked supply", cycles, expected_code(), 60);
+    $display("case parked supply: held at 1.63 V, done %0d cycles after 1.70 V", cycles);
+  endtask
+
+  task automatic case_power_on_clears();
+    int cycles;
+    power_on(1.8);
+    vcal = 0.54;
+    offset = 0.0;
+    run_search(60, cycles);
+    vdd = 0.5;
+    #20000;
+    if (trim !== 5'd0 || cal_done !== 1'b0 || hyst_en !== 1'b0) fail("power-on did not clear code and flag");
+    $display("case power-on clears: code %0d cal_done %b", trim, cal_done);
+  endtask
+
+  task automatic case_unknown_reset();
+    int cycles;
+
+    // Unknown bias_ok and EN, then a clean release
+    bias_auto = 1'b0;
+    vdd = 1.8;
+    vcal = 0.54;
+    offset = 0.0;
+    bias_ok = 1'bx;
+    en = 1'bx;
+    #30000;
+    bias_ok = 1'b0;
+    en = 1'b0;
+    #1000;
+    check_unknown = 1'b1;
+    #20000 bias_ok = 1'b1;
+    #20000 en = 1'b1;
+    run_search(60, cycles);
+    expect_done("unknown reset", cycles, expected_code(), 40);
+    #100000;
+    check_unknown = 1'b0;
+    bias_auto = 1'b1;
+    $display("case unknown reset: code %0d", trim);
+  endtask
+
+  task automatic report();
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+  endtask
+
+  initial begin
+    #100_000_000;
+    fail("time-out, a case never finished");
+    report();
+    $finish;
+  end
+
+  initial begin
+    case_unknown_reset();
+    case_normal();
+    case_enable_after_done();
+    case_enable_before_done();
+    case_missing_vcal();
+    case_supply_dip();
+    case_vcal_spike();
+    case_slow_ramp();
+    case_parked_supply();
+    case_power_on_clears();
+    report();
+    $finish;
+  end
+
+endmodule
