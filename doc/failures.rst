@@ -102,3 +102,43 @@ Reference settling at ss_cold, 55 us against 20 us
 Single bottom devices spoil the temperature behaviour
   Single pfet_01v8 bottom units (w=0.42, l from 0.5 to 2.0 um) make the reference drift up by 4 to
   11 mV at 70 C, and move the zero-TC level to 0.49 to 0.53 V. The two-device stacks were kept.
+
+Logic and reset stage
+---------------------
+
+Trim code bit-reversed under d_cosim
+  d_cosim maps a multi-bit port MSB first, so ``trim[4]`` is the first element of the output vector.
+  The wrapper now lists ``trim4`` first.
+
+Reset stage leaked 50 nA at ff_hot
+  The output inverter's pfet_01v8 of l=0.15 um leaked far above the 3 nA budget. A pfet_01v8_hvt
+  brings the stage to 0.033 nA, with a rise time of at most 10 ns into 1 pF.
+
+Kit-cell search went wrong at transistor level
+  With clock edges of 5 to 20 ns at the bench's source, some flops of the synthesised logic took new
+  data in some runs, and the search went wrong. Tighter trtol or reltol and gear integration did not
+  help. With 1 ns edges the search runs correctly at every corner. The cause is not found yet, so the
+  idle bench uses 1 ns clock edges.
+
+False unknowns in the Icarus testbench
+  Icarus's ``$isunknown`` returned 1 on a concatenation whose bits were all known. The testbench
+  finds unknowns by reduction XOR.
+
+Synthesis made the state one-hot
+  Yosys re-encoded the state into 7 flops, one of them a set flop. Synthesis runs with ``-nofsm``,
+  which keeps the 3-bit state and 28 dfrtp_1 flops.
+
+Whole monitor
+-------------
+
+Signature of the trip bench lost to d_cosim
+  The trip bench first took its 27 C signature from a DC sweep and then ran the search in a transient
+  of the same deck. Icarus runs a compiled design once a session, so the transient ran with every
+  logic output stuck low. The signature is now taken in the first milliseconds of the one transient,
+  with the logic in reset, and the hold deck repeats that segment at 27 C before its own transient.
+  The ramp bench takes its DC reference in a second session of the same deck for the same reason.
+
+Bias settling read 383 us on the ramp bench
+  The probe that copies the bias unit current also carries the displacement current of its gate
+  capacitance at every logic edge, nanosecond spikes of several nA. The measurement now takes a 2 us
+  running mean of the probe current, and the bias settles in about 9 us.
