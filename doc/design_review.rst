@@ -25,8 +25,8 @@ First review
      - high
      - Four cycles a bit, comparator captured 30 us after each code change. The comparator must resolve
        1 mV within 25 us at ss and 0 C.
-     - Comparator resolution row of the comparator block bench; ``search_cycles``, ``function`` and
-       ``trip_fall``. The logic testbench with a comparator that settles in up to 25 us is not built yet.
+     - ``comparator_resolution``; ``search_cycles``, ``function`` and ``trip_fall``; the logic
+       testbench (``logic_bench``), whose comparator model takes up to 25 us to settle.
    * - D2
      - CAL_DONE rose in the cycle the mux returned to the divider, so RST_N followed the last VCAL
        decision. With the supply parked at 1.56 to 1.61 V, or at 1.63 V between the trips, reset was
@@ -42,8 +42,9 @@ First review
      - medium
      - TRIM and CAL_DONE clear only at power-on. EN low forces RST_N low without a clock and keeps the
        code. A search that ends at code 0 or 31 is repeated with CAL_DONE low.
-     - ``en_toggle_code`` (monitor bench, EN toggled after VCAL removal and clock stop); ``step_bias_ok``.
-       The logic testbench cases are not built yet.
+     - ``en_toggle_code`` (monitor bench, EN toggled after VCAL removal and clock stop); ``step_bias_ok``;
+       the logic testbench's EN and missing-VCAL cases. The planted fault ``en_clears_held_code``
+       must be caught by the logic testbench.
    * - D4
      - The trip bench's same-sample check compared references at 27 C and at 0 or 70 C, which differ by
        drift, and decks that differ in any element can redraw the mismatch.
@@ -58,8 +59,8 @@ First review
      - medium
      - Settling is taken against the DC value at the same supply, and 0 if already inside. Bridges into
        the logic use one threshold. The idle bench powers up the kit-cell logic at transistor level.
-     - ``startup_bias``, ``startup_reset``, ``idle_reset``. The Icarus reset test with unknown bias_ok
-       and EN is not built yet.
+     - ``startup_bias``, ``startup_reset``, ``idle_reset``; ``logic_reset``, whose Icarus run drives
+       unknown bias_ok and EN before a clean release.
    * - D6
      - A trim that moves UT ln(ratio) adds PTAT drift, and with 4 mV steps the end codes drifted by
        up to 27 mV at 70 C.
@@ -104,23 +105,25 @@ Second review
      - high
      - After the search, with VCAL still selected, code k-1 must read high and code min(k+2, 31) must
        read low, 4 cycles each. Otherwise the sequence returns to the settle step.
-     - The logic's verify states. No bench moves the supply during a search yet (logic testbench, not
-       built).
+     - ``dip_trip`` (whole monitor, 50 us at 1.2 V across the capture of the top bit, every corner);
+       the logic testbench's supply-dip and VCAL-spike cases.
    * - E2
      - A 100 ms power-up at ss and 0 C starts the search as soon as the supply passes the code-0 trip,
        at 1.45 to 1.53 V, where the comparator's tail has little headroom.
      - high
      - CAL_DONE rises only if the comparator, with the kept code restored and the hysteresis forced on,
        reports the supply above the rising trip. Otherwise the search is repeated.
-     - The logic's check state; ``parked_reset``. The falling-trip row after a 100 ms ramp is not built
-       yet.
+     - ``parked_reset``; the logic testbench's slow-ramp case. The falling-trip row after a 100 ms
+       ramp is not built yet, because 10,000 clock cycles through d_cosim take far longer than CI
+       allows, and it stands in ``signoff/pending``.
    * - E3
      - EN may fall in the middle of the search, or VCAL may still be settling after a new power-on, and
        a search that ends between codes 1 and 30 is kept.
      - high
      - While CAL_DONE is low, EN low clears the search asynchronously and EN high starts a new one. After
        CAL_DONE falls the chip must hold EN low until VCAL has settled (a rule of the port).
-     - The logic's search reset. The logic testbench case with EN low mid-search is not built yet.
+     - ``restart_trip`` (whole monitor, EN low and VCAL at 0 V after the top bit is kept, every
+       corner); the logic testbench's EN case.
    * - E4
      - The trim range left no room for the comparator's offset, whose size the plan did not limit. A
        part whose search ends at code 31 is taken as missing VCAL and never leaves reset.
