@@ -64,10 +64,54 @@ From EN to CAL_DONE this takes 37 cycles against the 40 allowed.
 
 ## Results
 
-Figures from `signoff run signoff/irotrip.toml`, every block as a schematic (no layout is drawn yet),
-in ngspice with the search logic in Icarus through d_cosim. Mismatch rows use fixed seeds.
+Every figure comes from the schematic (no layout is drawn yet), in ngspice 45 with the search logic in
+Icarus through d_cosim, except the monitor-mode current, which is taken with the synthesised logic as
+kit cells at transistor level. Mismatch rows use fixed seeds.
 
-RESULTS_TABLE
+The binding rows of the specification, worst case over every corner, sample and condition that the
+row names (run: `signoff run signoff/irotrip.toml`, 2026-12-21, schematic):
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| Falling trip, trimmed at 27 C, held at 0 and 70 C, 8 mismatch samples | 1.58 to 1.66 V | 1.6085 to 1.6365 V | worst at ss_cold, 70 C, sample 5 | met |
+| Hysteresis | 15 to 60 mV | 33.6 to 34.3 mV | worst at ss_cold | met |
+| Monitor-mode current, clock stopped, logic as kit cells | at most 250 nA | 103.8 nA | tt | met |
+| Reset delay after a 1.70 to 1.55 V step | at most 30 us | 3.2 to 15.4 us | worst at ss_cold | met |
+| Clock cycles from EN to CAL_DONE | at most 40 | 37 | every corner | met |
+| Bias settled after 1.2 V, 10 us and 1 ms ramps | at most 100 us | 0 to 10.0 us | worst at ss_cold, 10 us | met |
+| Highest RST_N/VDD from 0.9 V until calibration ends | at most 0.1 | 3.6e-5 | worst at tt, 10 us | met |
+| Whole monitor detects a falling supply, tt | 1.58 to 1.66 V | 1.6176 V | tt | met |
+| Whole monitor detects a falling supply | 1.58 to 1.66 V | 1.6167 to 1.6192 V | every corner | met |
+| Logic testbench failures (Icarus) | 0 | 0 | | met |
+| Unknown logic outputs after reset (Icarus) | 0 | 0 | | met |
+| Model against transistors on the trimmed trip | at most 10 mV | | | not built |
+| Flow violations and slack at slow and fast corners | 0, at least 0 ns | | | not built |
+| Untrimmed trip sigma, 20 samples (stretch) | at most 40 mV | 6.7 mV | tt | met |
+| Monitor-mode current (stretch) | at most 120 nA | 103.8 nA | tt | met |
+
+The falling trip at the three corners from the monitor bench, which calibrates at the corner's own
+temperature, is 1.6176 V at tt (code 15), 1.6192 V at ss_cold (code 24) and 1.6167 V at ff_hot
+(code 9), with a rising trip 33.6 to 34.3 mV higher.
+
+Every block also has its own rows from the plan's budget, and the whole monitor has rows for the
+cases of the design review (supplies parked at 1.58 and 1.63 V, a supply dip and an EN restart during
+the search, the code across an EN toggle). All of them are met except five rows of the reference,
+which are open in `signoff/pending`:
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| Trim range below and above mid code | at least 31 mV | 26.8 and 25.4 mV | ss_cold |
+| Largest trim step at 0 and 70 C | at most 2.5 mV | 3.2 mV | ff_hot, 70 C |
+| Settled to 0.5 mV after the largest code step | at most 20 us | 51.8 us | ss_cold |
+| Margin above the top of the trim range with mismatch | at least 13 mV | 10.6 mV | ss_cold |
+
+The trim step grows 1.41 times from 0 to 70 C, so the range at 0 C and the step at 70 C cannot both
+hold with this trim. The slow settling at ss_cold does not stop the search, which calibrates at every
+corner, but it leaves little margin. The design failure notes hold the attempts.
+
+![Monitor bench at tt](doc/monitor_tt.png)
+
+The plot is written by `make sim` from the monitor bench at tt (schematic).
 
 The model, the drawn core, the logic testbench and the flow are not built yet; `signoff/pending` lists
 them with every row that is not met.
@@ -90,7 +134,7 @@ specification is served.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
 failing item is listed in `signoff/pending`.
 
-CI_TIME
+CI_TIME_PLACEHOLDER
 
 ## Files
 
