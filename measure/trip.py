@@ -39,14 +39,7 @@ vcal cal_src 0 0.54
 rcal cal_src vcal 10k
 
 * MONITOR
-xdut vdd 0 vcal clk en rst_n cal_done trim0 trim1 trim2 trim3 trim4 irotrip
-crst rst_n 0 1p
-ccal_done cal_done 0 20f
-ctrim0 trim0 0 20f
-ctrim1 trim1 0 20f
-ctrim2 trim2 0 20f
-ctrim3 trim3 0 20f
-ctrim4 trim4 0 20f
+.include {dut}
 """
 
 SIGNATURE = """meas tran sig_flip when v(xdut.good)=0.75 rise=1 from=100u to=3600u
@@ -79,7 +72,7 @@ def cosim_wrapper(folder):
 def deck(title, header, netlist, logic, vdd, control, params=""):
     return "\n".join([
         title, f".include {header}", f".include {netlist}", f".include {ROOT / 'top/irotrip.spice'}", f".include {logic}",
-        f".param vdd={vdd}", params, STIMULUS, ".save v(vdd) v(rst_n) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)"
+        f".param vdd={vdd}", params, STIMULUS.replace("{dut}", str(ROOT / "benches/dut.spice")), ".save v(vdd) v(rst_n) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)"
         " v(xdut.vref) v(xdut.inp) v(xdut.inm) v(xdut.good)", ".control", control, ".endc", ".end", ""])
 
 
