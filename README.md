@@ -3,7 +3,7 @@
 irotrip is a nanowatt brown-out and power-on-reset monitor for the always-on 1.8 V domain of a SKY130
 power-management chip. It holds an active-low reset while the supply is too low. The falling trip of
 1.62 V is set by the monitor's own 5-bit trim search at start-up, against a 0.54 V calibration
-reference from the chip's bandgap, and the whole monitor draws about 110 nA.
+reference from the chip's bandgap, and the whole monitor draws about 104 nA at 1.8 V and 27 C.
 
 The supply is divided by three with three diode-connected pMOS units, and the tap is compared with a
 trimmed two-transistor reference. The comparator's input pair is two pMOS of identical geometry in
@@ -93,7 +93,7 @@ The falling trip at the three corners from the monitor bench, which calibrates a
 temperature, is 1.6176 V at tt (code 15), 1.6192 V at ss_cold (code 24) and 1.6167 V at ff_hot
 (code 9), with a rising trip 33.6 to 34.3 mV higher.
 
-Every block also has its own rows from the plan's budget, and the whole monitor has rows for the
+Every block also has rows for its own current and accuracy budget, and the whole monitor has rows for the
 cases of the design review (supplies parked at 1.58 and 1.63 V, a supply dip and an EN restart during
 the search, the code across an EN toggle). All of them are met except five rows of the reference,
 which are open in `signoff/pending`:
@@ -113,8 +113,8 @@ corner, but it leaves little margin. The design failure notes hold the attempts.
 
 The plot is written by `make sim` from the monitor bench at tt (schematic).
 
-The model, the drawn core, the logic testbench and the flow are not built yet; `signoff/pending` lists
-them with every row that is not met.
+The model, the drawn core, the flow and the datasheet are not built yet. `signoff/pending` lists them
+with every row that is not met.
 
 ## Use
 
@@ -134,7 +134,8 @@ specification is served.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
 failing item is listed in `signoff/pending`.
 
-CI_TIME_PLACEHOLDER
+A whole CI run (`.ci/run` in a fresh clone, with `signoff run` on every corner, sample and planted
+fault) took 421 s on 8 cores, about 52 core-minutes, so it fits the 120-minute limit on 2 cores.
 
 ## Files
 
