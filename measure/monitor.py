@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waves import MeasureError, at, crossings, first_crossing, read, rising_edges
+from .waves import MeasureError, at, code_of, first_crossing, read, rising_edges
 
 STEP_START_V = 1.69  # supply level that marks the start of the 1.70 to 1.55 V step
 BIT_NAMES = [f"v(trim{bit})" for bit in range(5)]
@@ -14,8 +14,8 @@ BIT_NAMES = [f"v(trim{bit})" for bit in range(5)]
 
 def code_at(columns, moment):
     """The trim code at a moment, each bit read against half the supply."""
-    half = at(columns["time"], columns["v(vdd)"], moment) / 2
-    return sum(1 << bit for bit, name in enumerate(BIT_NAMES) if at(columns["time"], columns[name], moment) > half)
+    levels = [at(columns["time"], columns[name], moment) for name in BIT_NAMES]
+    return code_of(levels, at(columns["time"], columns["v(vdd)"], moment))
 
 
 NAMES = ["search_cycles", "kept_code", "code_change", "reset_delay_us", "bias_ok_min_ratio", "trip_rise_v", "trip_fall_v", "hysteresis_mv"]

@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 from .spice import SimulationError, simulate
+from .waves import MeasureError, code_of
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNATURE_LIMIT_MV = 0.1
@@ -22,6 +23,7 @@ CALIBRATION_END = 4.95e-3
 FALL_FROM = 5.3e-3
 RUN_END = 95.3e-3
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
 
 class BenchError(Exception):
     """A simulation failed, printed something unreadable, or the two decks did not simulate the same sample."""
@@ -33,7 +35,7 @@ STIMULUS = """
 vsupply vdd 0 pwl(0 0 10u 1.40 100u 1.40 3600u 1.75 3700u {vdd} 5000u {vdd} 5100u 1.72 5300u 1.72 95300u 1.54)
 vclk clk_src 0 pulse(0 {vdd} 4.25m 20n 20n 4.98u 10u 60)
 rclk clk_src clk 1k
-ven en_src 0 pwl(0 0 4.3m 0 4.3001m {vdd})
+ven en_src 0 pwl(0 0 {start} 0 {start_edge} {vdd})
 ren en_src en 10k
 vcal cal_src 0 0.54
 rcal cal_src vcal 10k
@@ -45,8 +47,9 @@ rcal cal_src vcal 10k
 SIGNATURE = """meas tran sig_flip when v(xdut.good)=0.75 rise=1 from=100u to=3600u
 meas tran sig_inp find v(xdut.inp) at=sig_flip
 meas tran sig_inm find v(xdut.inm) at=sig_flip
-meas tran sig_vref find v(xdut.vref) at=4.2m
+meas tran sig_vref find v(xdut.vref) at={end}
 """
+SIGNATURE = SIGNATURE.replace("{end}", f"{SIGNATURE_END:g}")
 SIGNATURE_NAMES = ["sig_vref", "sig_inp", "sig_inm"]
 
 
@@ -69,11 +72,19 @@ def cosim_wrapper(folder):
     return wrapper
 
 
+def stimulus():
+    places = {"{dut}": str(ROOT / "benches/dut.spice"), "{start}": f"{START:g}", "{start_edge}": f"{START + 100e-9:g}"}
+    text = STIMULUS
+    for mark, value in places.items():
+        text = text.replace(mark, value)
+    return text
+
+
 def deck(title, header, netlist, logic, vdd, control, params=""):
+    saved = ".save v(vdd) v(rst_n) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.vref) v(xdut.inp) v(xdut.inm) v(xdut.good)"
     return "\n".join([
         title, f".include {header}", f".include {netlist}", f".include {ROOT / 'top/irotrip.spice'}", f".include {logic}",
-        f".param vdd={vdd}", params, STIMULUS.replace("{dut}", str(ROOT / "benches/dut.spice")), ".save v(vdd) v(rst_n) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)"
-        " v(xdut.vref) v(xdut.inp) v(xdut.inm) v(xdut.good)", ".control", control, ".endc", ".end", ""])
+        f".param vdd={vdd}", params, stimulus(), saved, ".control", control, ".endc", ".end", ""])
 
 
 def calibration_deck(header, netlist, logic, vdd):
@@ -103,13 +114,6 @@ def values(text, names, what):
             raise BenchError(f"{what} printed {name} = {match[-1]}, which is no number")
         found[name] = float(match[-1])
     return found
-
-
-def code_of(bits, supply):
-    """The trim code from the five bit voltages (trim0 first), each read against half the supply."""
-    if len(bits) != 5 or supply <= 0:
-        raise BenchError("a code needs five bits and a supply above 0 V")
-    return sum(1 << bit for bit, level in enumerate(bits) if level > supply / 2)
 
 
 def signature_difference_mv(first, second):
@@ -150,5 +154,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, SimulationError, KeyError, ValueError) as error:
+    except (BenchError, MeasureError, SimulationError, KeyError, ValueError) as error:
         sys.exit(f"trip: {error}")

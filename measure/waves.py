@@ -110,3 +110,10 @@ def running_mean(time, value, window):
     inside = span > 0
     mean[inside] = (area[inside] - np.interp(start[inside], time, area)) / span[inside]
     return mean
+
+
+def code_of(bits, supply):
+    """The trim code from the five bit voltages (trim0 first), each read against half the supply."""
+    if len(bits) != 5 or supply <= 0:
+        raise MeasureError("a code needs five bits and a supply above 0 V")
+    return sum(1 << bit for bit, level in enumerate(bits) if level > supply / 2)

@@ -1,6 +1,7 @@
 import pytest
 
-from measure.trip import BenchError, code_of, hold_deck, calibration_deck, signature_difference_mv, values
+from measure.trip import BenchError, calibration_deck, hold_deck, signature_difference_mv, values
+from measure.waves import MeasureError, code_of
 
 
 def test_values_reads_numbers_and_takes_the_last():
@@ -18,7 +19,7 @@ def test_code_reads_each_bit_in_place():
     assert code_of([1.8, 0, 1.8, 0, 1.8], 1.8) == 21
     assert code_of([0, 0, 0, 0, 1.8], 1.8) == 16
     assert code_of([0.95, 0.85, 0, 0, 0], 1.8) == 1
-    with pytest.raises(BenchError):
+    with pytest.raises(MeasureError):
         code_of([1.8] * 4, 1.8)
 
 
@@ -41,3 +42,10 @@ def test_both_decks_share_the_netlist():
     assert ".include held.spice" in second and ".param held_code=21 held_at=0.0043" in second
     assert ".temp 27" in first
     assert second.index("option temp=27") < second.index("option temp=70")
+
+
+def test_the_decks_take_their_times_from_the_constants():
+    text = calibration_deck("h.spice", "n.spice", "cosim.spice", 1.8)
+    assert "ven en_src 0 pwl(0 0 0.0043 0 0.0043001 {vdd})" in text
+    assert "meas tran sig_vref find v(xdut.vref) at=0.0042" in text
+    assert "{start}" not in text and "{end}" not in text and "{dut}" not in text

@@ -125,7 +125,7 @@ make sim    # the whole monitor at typical; writes doc/monitor_tt.png (supply, R
 make test   # pytest on the measurement code, then the whole sign-off
 ```
 
-`make test` is what CI runs (`.ci/run`, which also installs the Debian and Python packages it uses).
+`make test` is what CI runs (`.ci/run`, which installs the Debian packages first). Both make targets install the Python packages.
 The project needs these tools on the machine: the sign-off command `signoff`, ngspice 45 with d_cosim,
 Icarus Verilog 13, Yosys with read_slang, the SKY130 kit under `$PDK_ROOT`, and Python 3.11 with
 numpy, scipy, pytest and matplotlib (installed by the make targets). Every package named in the
