@@ -1,4 +1,4 @@
-.subckt irotrip_comparator VDD VSS vbp inp inm hyst_en hyst_force good
+.subckt irotrip_comparator VDD VSS vbp inp inm cal_mode hyst_en hyst_force good
 
 * TAIL
 xtail_a tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit

@@ -24,9 +24,11 @@ ren en_src en_in 10k
 rforce force_src force_in 10k
 xbuf_en en_in 0 0 vdd vdd hyst_en sky130_fd_sc_hd__buf_1
 xbuf_force force_in 0 0 vdd vdd hyst_force sky130_fd_sc_hd__buf_1
+rcal_in cal_in 0 10k
+xbuf_cal cal_in 0 0 vdd vdd cal_mode sky130_fd_sc_hd__buf_1
 
 * DEVICE UNDER TEST
-xcomparator vdd_cmp 0 vbp inp inm hyst_en hyst_force good irotrip_comparator
+xcomparator vdd_cmp 0 vbp inp inm cal_mode hyst_en hyst_force good irotrip_comparator
 xload_buf good 0 0 vdd vdd good_buf sky130_fd_sc_hd__buf_1
 xload_nand good vdd vdd 0 0 vdd vdd rst_n sky130_fd_sc_hd__nand3_1
 

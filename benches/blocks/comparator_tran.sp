@@ -21,9 +21,10 @@ rin_src in_src inp 1meg
 rhyst_in hyst_in 0 10k
 xbuf_en hyst_in 0 0 vdd vdd hyst_en sky130_fd_sc_hd__buf_1
 xbuf_force hyst_in 0 0 vdd vdd hyst_force sky130_fd_sc_hd__buf_1
+xbuf_cal hyst_in 0 0 vdd vdd cal_mode sky130_fd_sc_hd__buf_1
 
 * DEVICE UNDER TEST
-xcomparator vdd 0 vbp inp inm hyst_en hyst_force good irotrip_comparator
+xcomparator vdd 0 vbp inp inm cal_mode hyst_en hyst_force good irotrip_comparator
 xload_buf good 0 0 vdd vdd good_buf sky130_fd_sc_hd__buf_1
 xload_nand good vdd vdd 0 0 vdd vdd rst_n sky130_fd_sc_hd__nand3_1
 

@@ -21,7 +21,7 @@ rvcal vcal_src vcal 10k
 * DEVICE UNDER TEST
 xdivider vdd 0 tap irotrip_divider
 xmux vdd 0 tap vcal vref cal_mode inp inm irotrip_mux
-xcomparator vdd 0 vbp inp inm 0 0 good irotrip_comparator
+xcomparator vdd 0 vbp inp inm cal_mode 0 0 good irotrip_comparator
 xload_buf good 0 0 vdd vdd good_buf sky130_fd_sc_hd__buf_1
 xload_nand good vdd vdd 0 0 vdd vdd rst_n sky130_fd_sc_hd__nand3_1
 

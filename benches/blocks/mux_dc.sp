@@ -24,7 +24,7 @@ xbuf_force hyst_in 0 0 vdd vdd hyst_force sky130_fd_sc_hd__buf_1
 
 * DEVICE UNDER TEST
 xmux vdd 0 tap vcal vref cal_mode inp inm irotrip_mux
-xcomparator vdd 0 vbp inp inm hyst_en hyst_force good irotrip_comparator
+xcomparator vdd 0 vbp inp inm cal_mode hyst_en hyst_force good irotrip_comparator
 
 * PROBE CURRENT FOR ON-RESISTANCE
 iprobe inp 0 0

@@ -40,7 +40,7 @@ xbias vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 xdut vdd_ref 0 trim0 trim1 trim2 trim3 trim4 cal_mode vref irotrip_vref
 cwire vref 0 50f $ estimated wire load
 xmux VDD 0 tap vcal vref cal_mode inp inm irotrip_mux
-xcomparator VDD 0 vbp inp inm hyst_low hyst_low good irotrip_comparator
+xcomparator VDD 0 vbp inp inm cal_mode hyst_low hyst_low good irotrip_comparator
 
 .control
 save v(vref) i(vmeter)
