@@ -8,8 +8,10 @@ vsupply vdd 0 pwl(0 0 10u {vdd} 800u {vdd} 900u 1.70 1000u 1.70 1001u 1.55 1100u
 + 1150u 1.57 81150u 1.73 171150u 1.55)
 
 * CHIP SIDE
-* The clock runs 60 cycles and then stops low. VCAL is removed once the search is over.
-vclk clk_src 0 pulse(0 {vdd} 0 20n 20n 4.98u 10u 60)
+* The clock runs until 600 us and then stops low, at any period from 8.33 to 12.5 us. VCAL is removed once
+* the search is over.
+.param tclk=10u
+vclk clk_src 0 pulse(0 {vdd} 0 20n 20n {tclk/2 - 20n} {tclk} {floor(600u/tclk)})
 rclk clk_src clk 1k
 ven en_src 0 pwl(0 0 60u 0 60.1u {vdd} 700u {vdd} 700.1u 0 750u 0 750.1u {vdd})
 ren en_src en 10k

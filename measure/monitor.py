@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waves import MeasureError, at, code_of, first_crossing, read, rising_edges
+from .waves import MeasureError, at, code_of, crossings, first_crossing, read, rising_edges
 
 STEP_START_V = 1.69  # supply level that marks the start of the 1.70 to 1.55 V step
 BIT_NAMES = [f"v(trim{bit})" for bit in range(5)]
@@ -18,7 +18,8 @@ def code_at(columns, moment):
     return code_of(levels, at(columns["time"], columns["v(vdd)"], moment))
 
 
-NAMES = ["search_cycles", "kept_code", "code_change", "reset_delay_us", "bias_ok_min_ratio", "trip_rise_v", "trip_fall_v", "hysteresis_mv"]
+NAMES = ["search_cycles", "kept_code", "code_change", "reset_delay_us", "bias_ok_min_ratio", "early_edges", "rise_edges", "fall_edges",
+         "trip_rise_v", "trip_fall_v", "hysteresis_mv"]
 
 
 def figures(columns):
@@ -49,8 +50,21 @@ def _measure(columns, found):
     window = (time >= step) & (time <= step + 100e-6)
     found["bias_ok_min_ratio"] = float(np.min(columns["v(xdut.bias_ok)"][window] / vdd[window]))
 
-    rise = first_crossing(time, rst_n - half, 0, "rise", start=asserted, what="RST_N on the slow rise")
-    fall = first_crossing(time, rst_n - half, 0, "fall", start=rise, what="RST_N on the slow fall")
+    # Every RST_N edge counts, so a reset that chatters at a trip shows as more than one edge there. Before the
+    # step RST_N must rise at CAL_DONE and fall and rise with EN, and each slow ramp must hold one edge.
+    def edges(start, stop, edge="either"):
+        return crossings(time, rst_n - half, 0, edge, start, stop)
+
+    found["early_edges"] = len(edges(enable, step))
+    after = time > asserted
+    top = float(time[after][np.argmax(vdd[after])])
+    found["rise_edges"] = len(edges(asserted + 1e-9, top))
+    found["fall_edges"] = len(edges(top, time[-1]))
+    rises, falls = edges(asserted + 1e-9, top, "rise"), edges(top, time[-1], "fall")
+    if found["rise_edges"] != 1 or found["fall_edges"] != 1 or len(rises) != 1 or len(falls) != 1:
+        raise MeasureError(f"RST_N has {found['rise_edges']} edges on the slow rise and {found['fall_edges']} on the slow fall, "
+                           "not one rise and one fall")
+    rise, fall = rises[0], falls[0]
     found["trip_rise_v"] = at(time, vdd, rise)
     found["trip_fall_v"] = at(time, vdd, fall)
     found["hysteresis_mv"] = (found["trip_rise_v"] - found["trip_fall_v"]) * 1e3

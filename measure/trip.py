@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 from .spice import SimulationError, simulate
-from .waves import MeasureError, code_of
+from .waves import MeasureError, at, code_of, crossings, read
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNATURE_LIMIT_MV = 0.1
@@ -98,7 +98,7 @@ def calibration_deck(header, netlist, logic, vdd):
 def hold_deck(header, netlist, logic, vdd, temperature, code):
     control = f"option temp=27\ntran 0.1u {SIGNATURE_END + 50e-6:g} 0 2u\n" + SIGNATURE
     control += f"option temp={temperature:g}\ntran 0.1u {RUN_END:g} 0 50u\n"
-    control += f"meas tran fall_v find v(vdd) when v(rst_n)=0.8 fall=1 from={FALL_FROM:g}\n"
+    control += "set wr_singlescale\nset wr_vecnames\nwrdata hold.data v(vdd) v(rst_n)\n"
     return deck(f"* trip: code {code} held at {temperature:g} C", header, netlist, logic, vdd, control,
                 f".param held_code={code} held_at={START:g}")
 
@@ -114,6 +114,16 @@ def values(text, names, what):
             raise BenchError(f"{what} printed {name} = {match[-1]}, which is no number")
         found[name] = float(match[-1])
     return found
+
+
+def falling_trip(columns, start):
+    """RST_N edges on the slow fall after start, and the supply at the one edge; the trip is nan unless it is one fall."""
+    time, vdd, rst_n = columns["time"], columns["v(vdd)"], columns["v(rst_n)"]
+    edges = crossings(time, rst_n - vdd / 2, 0, "either", start)
+    falls = crossings(time, rst_n - vdd / 2, 0, "fall", start)
+    if len(edges) != 1 or len(falls) != 1:
+        return len(edges), float("nan")
+    return 1, at(time, vdd, falls[0])
 
 
 def signature_difference_mv(first, second):
@@ -134,6 +144,7 @@ def main():
     print(f"signature_offset_mv = {(first['sig_inp'] - first['sig_inm']) * 1e3:.4f}")
     if first["done"] < first["supply"] / 2:
         print("trip: the search never raised CAL_DONE, so no code is held")
+        print("fall_edges = nan")
         print("fall_v = nan")
         return
     code = code_of([first[f"bit{bit}"] for bit in range(5)], first["supply"])
@@ -147,8 +158,9 @@ def main():
     print(f"signature_difference_mv = {difference:.4f}")
     if difference > SIGNATURE_LIMIT_MV:
         raise BenchError(f"the two decks' 27 C signatures differ by {difference:.4f} mV, so they did not simulate one sample")
-    fall = re.findall(rf"(?im)^\s*fall_v\s*=\s*({NUMBER})", text)
-    print(f"fall_v = {float(fall[-1]):.6g}" if fall else "fall_v = nan")
+    edges, fall = falling_trip(read(folder / "hold.data", ["time", "v(vdd)", "v(rst_n)"]), FALL_FROM)
+    print(f"fall_edges = {edges}")
+    print(f"fall_v = {fall:.6g}")
 
 
 if __name__ == "__main__":

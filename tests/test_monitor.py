@@ -6,7 +6,7 @@ from measure.monitor import figures, main
 VDD = 1.8
 
 
-def synthetic(fall_v=1.620, rise_v=1.650, delay=12e-6, code=21, code_after=21):
+def synthetic(fall_v=1.620, rise_v=1.650, delay=12e-6, code=21, code_after=21, fall_pulses=0, rise_pulses=0):
     """A monitor run with known answers: EN at 60 us, CAL_DONE 37 clock edges later, and so on."""
     time = np.arange(0, 0.2, 1e-7)
     clock = (np.floor(time / 5e-6) % 2 == 1) & (time < 600e-6)
@@ -25,6 +25,12 @@ def synthetic(fall_v=1.620, rise_v=1.650, delay=12e-6, code=21, code_after=21):
     good[(time >= step + delay) & (vdd >= rise_v) & (time < top)] = True
     good[down & (vdd > fall_v)] = True
     good[down & (vdd <= fall_v)] = False
+    # Chatter: RST_N comes back for 0.5 us, 1 us apart, after the edge at each trip.
+    for moment, pulses, level in ((time[np.argmax(down & (vdd <= fall_v))], fall_pulses, True),
+                                  (time[np.argmax((time < top) & (time > step + delay) & (vdd >= rise_v))], rise_pulses, False)):
+        for pulse in range(pulses):
+            start = moment + (pulse + 1) * 1e-6
+            good[(time >= start) & (time < start + 0.5e-6)] = level
     rst_n = good & done & enable
     bits = [(code >> bit) & 1 for bit in range(5)]
     after = [(code_after >> bit) & 1 for bit in range(5)]
@@ -47,6 +53,7 @@ def test_known_run():
     assert found["hysteresis_mv"] == pytest.approx(30, abs=1)
     assert found["reset_delay_us"] == pytest.approx(12, abs=0.5)
     assert found["bias_ok_min_ratio"] == pytest.approx(1.0)
+    assert (found["early_edges"], found["rise_edges"], found["fall_edges"]) == (3, 1, 1)
 
 
 def test_other_values_move_each_figure():
@@ -69,3 +76,20 @@ def test_a_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(Exception):
         main()
+
+
+@pytest.mark.parametrize("fall_pulses, rise_pulses", [(3, 0), (0, 2), (1, 4)])
+def test_chatter_at_a_trip_counts_every_edge_and_gives_no_trip(fall_pulses, rise_pulses):
+    found, reason = figures(synthetic(fall_pulses=fall_pulses, rise_pulses=rise_pulses))
+    assert found["rise_edges"] == 1 + 2 * rise_pulses
+    assert found["fall_edges"] == 1 + 2 * fall_pulses
+    assert "not one rise and one fall" in reason
+    assert "trip_fall_v" not in found and "hysteresis_mv" not in found
+
+
+def test_a_reset_that_never_rises_on_the_slow_ramp_gives_no_trip():
+    columns = synthetic()
+    columns["v(rst_n)"] = np.where(columns["time"] > 1100e-6, 0.0, columns["v(rst_n)"])
+    found, reason = figures(columns)
+    assert (found["rise_edges"], found["fall_edges"]) == (0, 0)
+    assert "trip_rise_v" not in found

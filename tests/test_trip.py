@@ -1,6 +1,10 @@
 import pytest
 
-from measure.trip import BenchError, calibration_deck, hold_deck, signature_difference_mv, values
+import math
+
+import numpy as np
+
+from measure.trip import BenchError, calibration_deck, falling_trip, hold_deck, signature_difference_mv, values
 from measure.waves import MeasureError, code_of
 
 
@@ -49,3 +53,32 @@ def test_the_decks_take_their_times_from_the_constants():
     assert "ven en_src 0 pwl(0 0 0.0043 0 0.0043001 {vdd})" in text
     assert "meas tran sig_vref find v(xdut.vref) at=0.0042" in text
     assert "{start}" not in text and "{end}" not in text and "{dut}" not in text
+
+
+def fall(trip_v, pulses=0, start_high=True):
+    """A hold run: RST_N high from 4.3 ms, the supply falling at 2 mV/ms from 1.72 V at 5.3 ms, chatter after the trip."""
+    time = np.arange(0, 95.3e-3, 2e-6)
+    vdd = np.where(time < 5.3e-3, 1.72, 1.72 - (time - 5.3e-3) * 2.0)
+    high = (time > 4.3e-3) & (vdd > trip_v) if start_high else np.zeros_like(time, bool)
+    moment = 5.3e-3 + (1.72 - trip_v) / 2.0
+    for pulse in range(pulses):
+        begin = moment + (pulse + 1) * 10e-6
+        high |= (time >= begin) & (time < begin + 4e-6)
+    return {"time": time, "v(vdd)": vdd, "v(rst_n)": high * vdd}
+
+
+def test_falling_trip_takes_the_one_edge():
+    assert falling_trip(fall(1.620), 5.3e-3) == (1, pytest.approx(1.620, abs=1e-4))
+    assert falling_trip(fall(1.640), 5.3e-3) == (1, pytest.approx(1.640, abs=1e-4))
+
+
+@pytest.mark.parametrize("pulses", [1, 3])
+def test_falling_trip_counts_chatter_and_gives_no_trip(pulses):
+    edges, trip = falling_trip(fall(1.620, pulses), 5.3e-3)
+    assert edges == 1 + 2 * pulses and math.isnan(trip)
+
+
+def test_falling_trip_counts_every_edge_after_its_start_and_refuses_a_reset_that_never_falls():
+    assert falling_trip(fall(1.620), 4.0e-3)[0] == 2
+    edges, trip = falling_trip(fall(1.620, start_high=False), 5.3e-3)
+    assert edges == 0 and math.isnan(trip)
