@@ -1,14 +1,15 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CTRL_PORTS = clk en bias_ok good trim0 trim1 trim2 trim3 trim4 cal_mode hyst_en hyst_force cal_done
 
 export PDK_ROOT
 export TMPDIR = /tmp
 
-.PHONY: all logic netlist logic-test setup sim test
+.PHONY: all logic netlist layout logic-test setup sim test
 
-all: logic netlist
+all: logic netlist layout
 
 logic: build/irotrip_ctrl.vvp
 
@@ -24,6 +25,13 @@ build/irotrip_ctrl_cells.json: rtl/irotrip_ctrl.sv scripts/synth_ctrl.tcl
 
 build/irotrip_ctrl_cells.spice: build/irotrip_ctrl_cells.json scripts/yosys_to_spice.py
 	python3 scripts/yosys_to_spice.py $< $@ --kit $(KIT_SPICE) --ports "$(CTRL_PORTS)"
+
+# DRAWN CORE
+layout: build/layout/irotrip_divider.gds
+
+build/layout/irotrip_divider.gds: layout/irotrip_core.py cells/irotrip_divider.spice
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/irotrip_core.py build/layout
 
 logic-test: build/irotrip_ctrl_tb.vvp
 	vvp -n build/irotrip_ctrl_tb.vvp

@@ -9,21 +9,12 @@ xunit_top mid mid VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=1.75 nf=100 ad=58 as=5
 xunit_mid tap tap mid mid sky130_fd_pr__pfet_01v8 w=400 l=1.75 nf=100 ad=58 as=59.16 pd=429 ps=437.58
 xunit_bot VSS VSS tap tap sky130_fd_pr__pfet_01v8 w=400 l=1.75 nf=100 ad=58 as=59.16 pd=429 ps=437.58
 
-* N-WELL TO SUBSTRATE
-* The kit has no plain n-well diode, so the deep n-well junction model stands in for it. Area and
-* perimeter are estimated from a 56 x 22 um well per unit.
-xwell_top VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=1232 perim=156
-xwell_mid VSS mid sky130_fd_pr__model__parasitic__diode_ps2dn area=1232 perim=156
-xwell_bot VSS tap sky130_fd_pr__model__parasitic__diode_ps2dn area=1232 perim=156
-
 * BALANCING CAPACITORS
-* A capacitive divider with the resistive one's ratio needs twice the middle well on mid and half the
-* lower well, plus the mux and comparator load, on tap.
-xcap_mid VDD mid sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcap_tap VDD tap sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-
-* WIRE LOADS
-cwire_mid mid VSS 5f $ estimated wire load
-cwire_tap tap VSS 5f $ estimated wire load
+* Each unit sits in its own n-well tied to its source, so the wells of mid and tap load them to the
+* substrate (extracted from the layout). A capacitive divider with the resistive one's ratio needs twice
+* the middle well on mid and half the lower well, plus the mux and comparator load, on tap. The top plates face mid and tap, so the
+* bottom plates' capacitance to the substrate lands on VDD.
+xcap_mid mid VDD sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcap_tap tap VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 .ends irotrip_divider
