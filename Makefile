@@ -7,7 +7,7 @@ CTRL_PORTS = clk en bias_ok good trim0 trim1 trim2 trim3 trim4 cal_mode hyst_en 
 export PDK_ROOT
 export TMPDIR = /tmp
 
-.PHONY: all logic netlist layout logic-test setup sim test
+.PHONY: all logic netlist layout layout-png logic-test setup sim test
 
 all: logic netlist layout
 
@@ -32,6 +32,10 @@ layout: build/layout/irotrip_divider.gds
 build/layout/irotrip_divider.gds: layout/irotrip_core.py cells/irotrip_divider.spice
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/irotrip_core.py build/layout
+
+# The committed pictures in doc/ are written here.
+layout-png:
+	$(PYTHON_EXE) layout/irotrip_core.py build/layout --png doc --layer-properties $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 logic-test: build/irotrip_ctrl_tb.vvp
 	vvp -n build/irotrip_ctrl_tb.vvp

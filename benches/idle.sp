@@ -6,11 +6,12 @@ irotrip idle: monitor-mode supply current with the logic as kit cells at transis
 * The clock has 1 ns edges. With edges of 5 ns or more the kit-cell flops took new data in some runs
 * at transistor level.
 vsupply vdd 0 pwl(0 0 10u {vdd})
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 4.999u 10u 60)
+* The clock stops at 480 us, some 40 us after CAL_DONE, since every cycle of the kit cells costs seconds.
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 4.999u 10u 48)
 rclk clk_src clk 1k
 ven en_src 0 pwl(0 0 60u 0 60.1u {vdd})
 ren en_src en 10k
-vcal cal_src 0 pwl(0 0.54 650u 0.54 651u 0)
+vcal cal_src 0 pwl(0 0.54 500u 0.54 501u 0)
 rcal cal_src vcal 10k
 
 * MONITOR
@@ -20,9 +21,9 @@ rcal cal_src vcal 10k
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1u 1.6m 0 2u
+tran 0.1u 1.0m 0 2u
 wrdata idle.data v(vdd) v(rst_n) v(cal_done)
-meas tran idd_a avg i(vsupply) from=1.1m to=1.6m
+meas tran idd_a avg i(vsupply) from=0.8m to=1.0m
 let idd_na = -1e9 * idd_a
 print idd_na
 .endc

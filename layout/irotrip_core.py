@@ -315,17 +315,35 @@ def draw_divider(layout, schematic):
     return canvas
 
 
+def picture(gds, png, layer_properties):
+    """A PNG of a drawn cell with the kit's layer colours."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(layer_properties))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), 1200, 420)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", help="where the GDS files go")
     parser.add_argument("--divider", default="cells/irotrip_divider.spice")
+    parser.add_argument("--png", help="a folder for a PNG of each cell")
+    parser.add_argument("--layer-properties", default=None, help="the kit's .lyp file")
     args = parser.parse_args()
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_divider(layout, args.divider)
-    layout.write(str(folder / "irotrip_divider.gds"))
+    cells = {"irotrip_divider": lambda layout: draw_divider(layout, args.divider)}
+    for name, draw in cells.items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        draw(layout)
+        layout.write(str(folder / f"{name}.gds"))
+        if args.png:
+            picture(folder / f"{name}.gds", Path(args.png) / f"{name}.png", args.layer_properties)
 
 
 if __name__ == "__main__":
