@@ -7,7 +7,7 @@ CTRL_PORTS = clk en bias_ok good trim0 trim1 trim2 trim3 trim4 cal_mode hyst_en 
 export PDK_ROOT
 export TMPDIR = /tmp
 
-.PHONY: all logic netlist layout layout-png logic-test setup sim test
+.PHONY: all logic netlist layout layout-png logic-test setup sim test crossings
 
 all: logic netlist layout
 
@@ -27,9 +27,9 @@ build/irotrip_ctrl_cells.spice: build/irotrip_ctrl_cells.json scripts/yosys_to_s
 	python3 scripts/yosys_to_spice.py $< $@ --kit $(KIT_SPICE) --ports "$(CTRL_PORTS)"
 
 # DRAWN CORE
-layout: build/layout/irotrip_divider.gds
+layout: build/layout/irotrip_divider.gds build/layout/irotrip_comparator.gds
 
-build/layout/irotrip_divider.gds: layout/irotrip_core.py cells/irotrip_divider.spice
+build/layout/irotrip_divider.gds build/layout/irotrip_comparator.gds &: layout/irotrip_core.py cells/irotrip_divider.spice cells/irotrip_comparator.spice
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/irotrip_core.py build/layout
 
@@ -47,6 +47,10 @@ build/irotrip_ctrl_tb.vvp: tests/logic/irotrip_ctrl_tb.sv rtl/irotrip_ctrl.sv
 # SET-UP, WHOLE-MONITOR RUN AND TESTS
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore numpy scipy pytest matplotlib
+
+# Outside CI: each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst.
+crossings: setup all
+	$(PYTHON) crossings/run.py
 
 sim: setup all
 	signoff sim signoff/irotrip.toml monitor --corner tt --out build/sim/monitor

@@ -182,6 +182,148 @@ def mim(canvas, left, bottom, side):
     return (left - 0.14, bottom - 0.14, left + side + 0.14, bottom + side + 0.14)
 
 
+# ISLANDS, ROWS AND LANES
+# A general placement for a cell of many small devices. Each island is one diffusion with its fingers' gate
+# nets and its strips' source and drain nets. Islands of one kind and body share a row, which has a tap strip
+# below, one met2 bus per source or drain net below the diffusion and one per gate net above it. Every bus
+# runs left to its net's met3 lane, and the lanes join the rows.
+BUS_PITCH = 0.7
+LANE_PITCH = 0.9
+GATE_METAL = 0.26
+STRIP_METAL = 0.26
+
+
+class Island:
+    def __init__(self, kind, width, length, gates, strips):
+        if len(strips) != len(gates) + 1:
+            raise ValueError("an island has one more strip than gates")
+        self.kind, self.width, self.length = kind, width, length
+        self.gates, self.strips = list(gates), list(strips)
+        self.pitch = SD + length
+
+    @property
+    def span(self):
+        return len(self.gates) * self.pitch + SD
+
+
+def device_island(device, fingers=1):
+    """An island of one schematic device, split into equal fingers with sources on both ends when even."""
+    source, drain = device["s"], device["d"]
+    strips = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+    return Island(device["kind"], device["w"] / fingers, device["l"], [device["g"]] * fingers, strips)
+
+
+class Rows:
+    def __init__(self, canvas, left):
+        self.canvas = canvas
+        self.left = left  # islands start here; lanes lie left of it
+        self.y = 0.0
+        self.connections = {}  # net: [(y, layer, x)] where a wire reaches the lanes
+        self.wells = []
+        self._bus_x = {}
+
+    def add(self, kind, body, islands, gap=1.0):
+        canvas = self.canvas
+        strip_nets = list(dict.fromkeys(net for island in islands for net in island.strips))
+        gate_nets = list(dict.fromkeys(net for island in islands for net in island.gates))
+        tap_y = self.y + 0.5
+        bottom = tap_y + 0.42 + 0.6 + len(strip_nets) * BUS_PITCH
+        top = bottom + max(island.width for island in islands)
+
+        # Islands
+        x = self.left
+        right = x
+        for island in islands:
+            self._island(island, x, bottom, top, strip_nets, gate_nets)
+            right = x + island.span
+            x = right + gap
+
+        # Tap strip on the row's body net, as one more wire to the lanes
+        tap = tap_strip(canvas, "n" if kind == "p" else "p", self.left, tap_y, right)
+        self._reach(body, (tap[1] + tap[3]) / 2, "met1", self.left)
+        for index, net in enumerate(strip_nets):
+            y = bottom - 0.6 - index * BUS_PITCH
+            xs = self._bus_x.get(("s", net), [])
+            canvas.box("met2", self.left, y - 0.2, max(xs) + 0.16, y + 0.2)
+            self._reach(net, y, "met2", self.left)
+        gate_top = top + 0.25 + 0.33 + 0.6 + 0.2
+        for index, net in enumerate(gate_nets):
+            y = gate_top + 0.6 + index * BUS_PITCH
+            xs = self._bus_x.get(("g", net), [])
+            canvas.box("met2", self.left, y - 0.2, max(xs) + 0.16, y + 0.2)
+            self._reach(net, y, "met2", self.left)
+        row_top = gate_top + 0.6 + (len(gate_nets) - 1) * BUS_PITCH + 0.2
+        if kind == "p":
+            self.wells.append((body, self.canvas.box("nwell", self.left - 0.4, self.y, right + 0.4, row_top + 0.6)))
+            self.y = row_top + 0.6 + 1.4
+        else:
+            self.y = row_top + 1.0
+        self._bus_x = {}
+        return bottom, top
+
+    def _island(self, island, x, bottom, row_top, strip_nets, gate_nets):
+        canvas = self.canvas
+        top = bottom + island.width
+        right = x + island.span
+        canvas.box("diff", x, bottom, right, top)
+        implant = "psdm" if island.kind == "p" else "nsdm"
+        canvas.box(implant, x - IMPLANT_ENCLOSURE, bottom - IMPLANT_ENCLOSURE, right + IMPLANT_ENCLOSURE, top + IMPLANT_ENCLOSURE)
+        pads = []
+        for index, net in enumerate(island.gates):
+            gate_left = x + SD + index * island.pitch
+            centre = gate_left + island.length / 2
+            level = 1 if island.length < 0.27 and index % 2 else 0
+            pad_bottom = top + 0.25 + level * 0.6
+            pad_width = max(island.length, 0.27)
+            canvas.box("poly", gate_left, bottom - ENDCAP, gate_left + island.length, pad_bottom)
+            canvas.box("poly", centre - pad_width / 2, pad_bottom, centre + pad_width / 2, pad_bottom + 0.33)
+            canvas.box("licon", centre - CONTACT / 2, pad_bottom + 0.08, centre + CONTACT / 2, pad_bottom + 0.25)
+            canvas.box("li", centre - 0.165, pad_bottom, centre + 0.165, pad_bottom + 0.33)
+            canvas.box("mcon", centre - CONTACT / 2, pad_bottom + 0.08, centre + CONTACT / 2, pad_bottom + 0.25)
+            pads.append((centre, pad_bottom))
+            bus_y = row_top + 0.25 + 0.33 + 0.6 + 0.2 + 0.6 + gate_nets.index(net) * BUS_PITCH
+            canvas.box("met1", centre - GATE_METAL / 2, pad_bottom + 0.02, centre + GATE_METAL / 2, bus_y + 0.16)
+            canvas.via1(centre, bus_y)
+            self._bus_x.setdefault(("g", net), []).append(centre)
+        low = min(pad[1] for pad in pads) + 0.08 - 0.1
+        high = max(pad[1] for pad in pads) + 0.25 + 0.1
+        canvas.box("npc", x + SD - 0.1, low, right - SD + 0.1, high)
+        for index, net in enumerate(island.strips):
+            strip_left = x + index * island.pitch
+            centre = strip_left + SD / 2
+            canvas.cuts("licon", CONTACT, LICON_PITCH, strip_left, bottom, strip_left + SD, top, 0.06, 0.06)
+            canvas.box("li", centre - 0.115, bottom - 0.02, centre + 0.115, top + 0.02)
+            canvas.cuts("mcon", CONTACT, MCON_PITCH, strip_left, bottom, strip_left + SD, top, 0.06, 0.06)
+            bus_y = bottom - 0.6 - strip_nets.index(net) * BUS_PITCH
+            canvas.box("met1", centre - STRIP_METAL / 2, bus_y - 0.16, centre + STRIP_METAL / 2, top + 0.03)
+            canvas.via1(centre, bus_y)
+            self._bus_x.setdefault(("s", net), []).append(centre)
+
+    def _reach(self, net, y, layer, x):
+        self.connections.setdefault(net, []).append((y, layer, x))
+
+    def lanes(self, order, ports):
+        """Draws a met3 lane for every net left of the rows, with vias where each wire arrives; labels the ports."""
+        canvas = self.canvas
+        nets = list(dict.fromkeys(list(order) + list(self.connections)))
+        positions = {net: self.left - 1.0 - index * LANE_PITCH for index, net in enumerate(nets)}
+        for net, reaches in self.connections.items():
+            lane = positions[net]
+            ys = [y for y, _layer, _x in reaches]
+            canvas.box("met3", lane - 0.2, min(ys) - 0.3, lane + 0.2, max(ys) + 0.3)
+            for y, layer, x in reaches:
+                if layer == "met1":
+                    canvas.via1(x + 0.3, y)
+                    canvas.box("met2", lane - 0.2, y - 0.2, x + 0.5, y + 0.2)
+                else:
+                    canvas.box("met2", lane - 0.2, y - 0.2, x + 0.2, y + 0.2)
+                canvas.via2(lane, y)
+            if net in ports:
+                middle = (min(ys) + max(ys)) / 2
+                canvas.label("met3", net, lane, middle, (lane - 0.2, middle - 0.3, lane + 0.2, middle + 0.3))
+        return positions
+
+
 # SCHEMATIC SIZES
 def schematic_sizes(path):
     """Instance name to its w, l and nf (where given), from a cell's SPICE file."""
@@ -315,6 +457,76 @@ def draw_divider(layout, schematic):
     return canvas
 
 
+def schematic_devices(path):
+    """The MOS devices of a cell's SPICE file: name, terminals, kind, w and l."""
+    devices = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words or not words[0].lower().startswith("x") or len(words) < 6 or "fet_01v8" not in words[5]:
+            continue
+        values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        devices.append({"name": words[0], "d": words[1], "g": words[2], "s": words[3], "b": words[4],
+                        "kind": "p" if "pfet" in words[5] else "n", "w": float(values["w"]), "l": float(values["l"])})
+    return devices
+
+
+# COMPARATOR
+# The input pair is one island in common-centroid ABBA order, two fingers a letter, with a dummy finger at
+# each end, and the mirror load one island of D D O O O O D D with dummies. Every other device is an island
+# of its own, in rows by kind and body.
+COMPARATOR_PORTS = ["VDD", "VSS", "vbp", "inp", "inm", "cal_mode", "hyst_en", "hyst_force", "good"]
+
+
+def total_width(devices, names):
+    return sum(device["w"] for device in devices if device["name"] in names)
+
+
+def draw_comparator(layout, schematic):
+    devices = schematic_devices(schematic)
+    by_name = {device["name"]: device for device in devices}
+    canvas = Canvas(layout, "irotrip_comparator")
+    rows = Rows(canvas, left=0.0)
+
+    pair_a = [name for name in by_name if name.startswith("xpair_p")]
+    pair_b = [name for name in by_name if name.startswith("xpair_m")]
+    pair = by_name[pair_a[0]]
+    finger = total_width(devices, pair_a) / 4
+    if abs(total_width(devices, pair_b) / 4 - finger) > 1e-9:
+        raise SystemExit("the pair's two sides differ in width")
+    tail, drain_a, drain_b, gate_a, gate_b = pair["s"], pair["d"], by_name[pair_b[0]]["d"], pair["g"], by_name[pair_b[0]]["g"]
+    pair_island = Island("p", finger, pair["l"], [tail, gate_a, gate_a, gate_b, gate_b, gate_b, gate_b, gate_a, gate_a, tail],
+                         [tail, tail, drain_a, tail, drain_b, tail, drain_b, tail, drain_a, tail, tail])
+    mirror_d, mirror_o = by_name["xload_dio"], by_name["xload_out"]
+    mirror_finger = mirror_d["w"] / 4
+    if mirror_o["w"] != mirror_d["w"] or mirror_o["l"] != mirror_d["l"]:
+        raise SystemExit("the mirror's two devices differ")
+    ground, dio, out = mirror_d["s"], mirror_d["d"], mirror_o["d"]
+    gate = mirror_d["g"]
+    mirror_island = Island("n", mirror_finger, mirror_d["l"], [ground] + [gate] * 8 + [ground],
+                           [ground, ground, dio, ground, out, ground, out, ground, dio, ground, ground])
+    special = set(pair_a + pair_b + ["xload_dio", "xload_out"])
+
+    groups = {}
+    for device in devices:
+        if device["name"] not in special:
+            groups.setdefault((device["kind"], device["b"]), []).append(device_island(device))
+    groups.setdefault(("n", ground), []).insert(0, mirror_island)
+    groups.setdefault(("p", tail), []).insert(0, pair_island)
+
+    # Rows: the nMOS first, then the pMOS wells, longest groups split to keep the cell near square.
+    for (kind, body), islands in sorted(groups.items(), key=lambda item: (item[0][0] == "p", item[0][1] != "VDD")):
+        row, used = [], 0.0
+        for island in islands:
+            if row and used + island.span > 40.0:
+                rows.add(kind, body, row)
+                row, used = [], 0.0
+            row.append(island)
+            used += island.span + 1.0
+        rows.add(kind, body, row)
+    rows.lanes(COMPARATOR_PORTS, COMPARATOR_PORTS)
+    return canvas
+
+
 def picture(gds, png, layer_properties):
     """A PNG of a drawn cell with the kit's layer colours."""
     import klayout.lay as lay
@@ -331,12 +543,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", help="where the GDS files go")
     parser.add_argument("--divider", default="cells/irotrip_divider.spice")
+    parser.add_argument("--comparator", default="cells/irotrip_comparator.spice")
     parser.add_argument("--png", help="a folder for a PNG of each cell")
     parser.add_argument("--layer-properties", default=None, help="the kit's .lyp file")
     args = parser.parse_args()
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
-    cells = {"irotrip_divider": lambda layout: draw_divider(layout, args.divider)}
+    cells = {"irotrip_divider": lambda layout: draw_divider(layout, args.divider),
+             "irotrip_comparator": lambda layout: draw_comparator(layout, args.comparator)}
     for name, draw in cells.items():
         layout = db.Layout()
         layout.dbu = 0.001
