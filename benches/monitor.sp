@@ -3,9 +3,10 @@ irotrip monitor: power-up, calibration, EN toggle, supply step and slow trips
 .include ../logic/irotrip_logic_cosim.spice
 
 * SUPPLY
-* Both trips are approached at 2 mV/ms over the whole window of the trip rows.
+* Both trips are approached at 2 mV/ms, the rising one over the whole window that the trip and hysteresis
+* rows allow, the falling one from 1.69 V, 30 mV above its window.
 vsupply vdd 0 pwl(0 0 10u {vdd} 800u {vdd} 900u 1.70 1000u 1.70 1001u 1.55 1100u 1.55
-+ 1150u 1.57 81150u 1.73 171150u 1.55)
++ 1150u 1.57 81150u 1.73 82150u 1.69 152150u 1.55)
 
 * CHIP SIDE
 * The clock runs until 600 us and then stops low, at any period from 8.33 to 12.5 us. VCAL is removed once
@@ -25,7 +26,7 @@ rcal cal_src vcal 10k
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1u 171.15m 0 20u
+tran 1u 152.15m 0 20u
 wrdata monitor.data v(vdd) v(rst_n) v(cal_done) v(en) v(clk) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.bias_ok)
 .endc
 .end

@@ -341,8 +341,7 @@ def schematic_sizes(path):
 # Each unit is drawn as UNIT_ROWS rows of fingers in its own n-well, with its source and the well tap on a
 # met1 spine at its left and its drain, joined to the gate bars, on a spine at its right. The units sit in
 # one row with the same orientation, between two dummies tied to VDD.
-UNIT_ROWS = 4
-ROW_PITCH = 5.8
+UNIT_ROWS = 2
 SPINE = 0.8
 WELL_MARGIN = 0.6
 WELL_SPACE = 1.4
@@ -352,17 +351,20 @@ DUMMY_FINGERS = 2
 def divider_unit(canvas, x, y, width, length, fingers):
     """A unit whose lower-left well corner is (x, y). Returns the well box and the two spines (source, drain).
 
-    An n-tap strip under each row takes the row's sources and runs on to the source spine, which keeps every
-    p-diffusion within the latch-up distance of a tap.
+    An n-tap strip under each row takes the row's sources and runs on to the source spine, and one more lies
+    above the top row, which keeps every p-diffusion within the latch-up distance of a tap.
     """
     source_spine_left = x + WELL_MARGIN
     rows_left = source_spine_left + SPINE + 0.6
-    rows = [Row(canvas, "p", width, length, fingers, rows_left, y + WELL_MARGIN + 1.0 + index * ROW_PITCH, down=1.0,
+    pitch = width + 1.9
+    rows = [Row(canvas, "p", width, length, fingers, rows_left, y + WELL_MARGIN + 1.0 + index * pitch, down=1.0,
                 drains_down=0.03) for index in range(UNIT_ROWS)]
     right = max(row.right for row in rows)
     drain_spine_left = right + 0.6
     bottom = y + WELL_MARGIN
-    top = rows[-1].gate_bar[3]
+    cap_tap = tap_strip(canvas, "n", rows[-1].left, rows[-1].gate_bar[3] + 0.3, rows[-1].right)
+    canvas.box("met1", source_spine_left, cap_tap[1], rows[-1].left, cap_tap[3])
+    top = cap_tap[3]
     source = canvas.box("met1", source_spine_left, bottom - 0.01, source_spine_left + SPINE, top + 0.01)
     drain = canvas.box("met1", drain_spine_left, bottom - 0.01, drain_spine_left + SPINE, top + 0.01)
 

@@ -17,11 +17,13 @@ from .waves import MeasureError, at, code_of, crossings, read
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNATURE_LIMIT_MV = 0.1
-SIGNATURE_END = 4.2e-3
-START = 4.3e-3  # EN rises, or the held code is applied
-CALIBRATION_END = 4.95e-3
-FALL_FROM = 5.3e-3
-RUN_END = 95.3e-3
+SWEEP_START = 0.6e-3
+SWEEP_END = 1.48e-3
+SIGNATURE_END = 2.0e-3
+START = 2.1e-3  # EN rises, or the held code is applied
+CALIBRATION_END = 2.75e-3
+FALL_FROM = 3.25e-3
+RUN_END = 63.25e-3
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -31,9 +33,12 @@ class BenchError(Exception):
 
 STIMULUS = """
 * SUPPLY AND CHIP SIDE
-* The signature sweep runs at 0.1 V/ms, then the search or the held code, then a fall at 2 mV/ms.
-vsupply vdd 0 pwl(0 0 10u 1.40 100u 1.40 3600u 1.75 3700u {vdd} 5000u {vdd} 5100u 1.72 5300u 1.72 95300u 1.54)
-vclk clk_src 0 pulse(0 {vdd} 4.25m 20n 20n 4.98u 10u 60)
+* The signature sweep runs from 1.38 to 1.60 V at 0.25 V/ms, the same in both decks, once good has settled
+* after power-up, then the search or the held code. RST_N is released at 1.72 V, and the falling trip is
+* approached at 2 mV/ms from 1.69 V, 30 mV above the window.
+vsupply vdd 0 pwl(0 0 10u 1.38 {sweep_start} 1.38 {sweep_end} 1.60 1580u {vdd} 2800u {vdd} 2900u 1.72 3100u 1.72
++ 3150u 1.69 {fall_from} 1.69 {run_end} 1.57)
+vclk clk_src 0 pulse(0 {vdd} {clock_start} 20n 20n 4.98u 10u 60)
 rclk clk_src clk 1k
 ven en_src 0 pwl(0 0 {start} 0 {start_edge} {vdd})
 ren en_src en 10k
@@ -44,12 +49,13 @@ rcal cal_src vcal 10k
 .include {dut}
 """
 
-SIGNATURE = """meas tran sig_flip when v(xdut.good)=0.75 rise=1 from=100u to=3600u
+SIGNATURE = """meas tran sig_flip when v(xdut.good)=0.75 rise=1 from={sweep_start} to={sweep_stop}
 meas tran sig_inp find v(xdut.inp) at=sig_flip
 meas tran sig_inm find v(xdut.inm) at=sig_flip
 meas tran sig_vref find v(xdut.vref) at={end}
 """
-SIGNATURE = SIGNATURE.replace("{end}", f"{SIGNATURE_END:g}")
+SIGNATURE = SIGNATURE.replace("{end}", f"{SIGNATURE_END:g}").replace("{sweep_start}", f"{SWEEP_START:g}")
+SIGNATURE = SIGNATURE.replace("{sweep_stop}", f"{SWEEP_END + 50e-6:g}")
 SIGNATURE_NAMES = ["sig_vref", "sig_inp", "sig_inm"]
 
 
@@ -73,7 +79,9 @@ def cosim_wrapper(folder):
 
 
 def stimulus():
-    places = {"{dut}": str(ROOT / "benches/dut.spice"), "{start}": f"{START:g}", "{start_edge}": f"{START + 100e-9:g}"}
+    places = {"{dut}": str(ROOT / "benches/dut.spice"), "{start}": f"{START:g}", "{start_edge}": f"{START + 100e-9:g}",
+              "{sweep_start}": f"{SWEEP_START:g}", "{sweep_end}": f"{SWEEP_END:g}", "{fall_from}": f"{FALL_FROM:g}", "{run_end}": f"{RUN_END:g}",
+              "{clock_start}": f"{START - 50e-6:g}"}
     text = STIMULUS
     for mark, value in places.items():
         text = text.replace(mark, value)
