@@ -1,19 +1,32 @@
-irotrip_vref settling after code changes, loaded by the mux and comparator
+irotrip_vref settling after code steps, loaded by the mux and the comparator
 
 * SUPPLY
 vsupply VDD 0 {vdd}
-vmeter VDD vdd_ref 0
 
-* CODE SEQUENCE
-* Code 0 with cal_mode low, then 16 with cal_mode high, 24, 20 and 21, each held 60 us.
-* These are the search's largest first step and a few single-bit trials.
+* CODE STEP
+* Each case starts settled at code_from and cal_from, and steps to code_to and
+* cal_to at 5 us through the kit buffers.
+.param code_from = 0
+.param code_to = 16
+.param cal_from = 0
+.param cal_to = 1
 .param tr = 5n
-vtrim0 trim0_in 0 pwl(0 0 230u 0 {230u+tr} {vdd})
-vtrim1 trim1_in 0 0
-vtrim2 trim2_in 0 pwl(0 0 170u 0 {170u+tr} {vdd})
-vtrim3 trim3_in 0 pwl(0 0 110u 0 {110u+tr} {vdd} 170u {vdd} {170u+tr} 0)
-vtrim4 trim4_in 0 pwl(0 0 50u 0 {50u+tr} {vdd})
-vcal cal_in 0 pwl(0 0 50u 0 {50u+tr} {vdd})
+.param bit0_from = {code_from - 2 * floor(code_from / 2)}
+.param bit1_from = {floor(code_from / 2) - 2 * floor(code_from / 4)}
+.param bit2_from = {floor(code_from / 4) - 2 * floor(code_from / 8)}
+.param bit3_from = {floor(code_from / 8) - 2 * floor(code_from / 16)}
+.param bit4_from = {floor(code_from / 16) - 2 * floor(code_from / 32)}
+.param bit0_to = {code_to - 2 * floor(code_to / 2)}
+.param bit1_to = {floor(code_to / 2) - 2 * floor(code_to / 4)}
+.param bit2_to = {floor(code_to / 4) - 2 * floor(code_to / 8)}
+.param bit3_to = {floor(code_to / 8) - 2 * floor(code_to / 16)}
+.param bit4_to = {floor(code_to / 16) - 2 * floor(code_to / 32)}
+vtrim0 trim0_in 0 pwl(0 {vdd * bit0_from} 5u {vdd * bit0_from} {5u + tr} {vdd * bit0_to})
+vtrim1 trim1_in 0 pwl(0 {vdd * bit1_from} 5u {vdd * bit1_from} {5u + tr} {vdd * bit1_to})
+vtrim2 trim2_in 0 pwl(0 {vdd * bit2_from} 5u {vdd * bit2_from} {5u + tr} {vdd * bit2_to})
+vtrim3 trim3_in 0 pwl(0 {vdd * bit3_from} 5u {vdd * bit3_from} {5u + tr} {vdd * bit3_to})
+vtrim4 trim4_in 0 pwl(0 {vdd * bit4_from} 5u {vdd * bit4_from} {5u + tr} {vdd * bit4_to})
+vcal cal_in 0 pwl(0 {vdd * cal_from} 5u {vdd * cal_from} {5u + tr} {vdd * cal_to})
 rtrim0 trim0_in trim0_a 1k
 rtrim1 trim1_in trim1_a 1k
 rtrim2 trim2_in trim2_a 1k
@@ -37,48 +50,68 @@ ibias vbp 0 10n
 xbias vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
 
 * REFERENCE AND ITS LOAD
-xdut vdd_ref 0 trim0 trim1 trim2 trim3 trim4 cal_mode vref irotrip_vref
+xdut VDD 0 trim0 trim1 trim2 trim3 trim4 cal_mode vref irotrip_vref
 cwire vref 0 50f $ estimated wire load
 xmux VDD 0 tap vcal vref cal_mode inp inm irotrip_mux
 xcomparator VDD 0 vbp inp inm cal_mode hyst_low hyst_low good irotrip_comparator
 
 .control
-save v(vref) i(vmeter)
-tran 20n 290u
+save v(vref)
 
-* SETTLING TO 0.5 MV OF THE VALUE AT THE END OF EACH WINDOW
-let edges = vector(4)
-let edges[0] = 50u
-let edges[1] = 110u
-let edges[2] = 170u
-let edges[3] = 230u
-let times = vector(4)
-let window = 0
-while window < 4
-  let start = edges[window]
-  let stop = start + 60u
-  meas tran final find v(vref) at=$&stop
-  let inside = (time gt start) * (time lt stop)
-  let outside = inside * (abs(v(vref) - final) gt 0.5m)
+* CASES
+* The first is the search's largest step, 0 to 16 with cal_mode rising, judged
+* at 0.5 mV. The others are one-code steps with cal_mode high, up and down, at
+* mid scale (every bit toggles) and at both ends, judged at 0.1 mV. Each case
+* starts from the operating point of its first code and is judged against the
+* operating point of its second, and a case still outside at the end of its
+* window prints nan.
+set figures = ( vref_settle_large_us vref_settle_16_15_us vref_settle_15_16_us vref_settle_1_0_us vref_settle_0_1_us vref_settle_30_31_us vref_settle_31_30_us )
+set froms = ( 0 16 15 1 0 30 31 )
+set tos = ( 16 15 16 0 1 31 30 )
+set cals = ( 0 1 1 1 1 1 1 )
+set tolerances = ( 0.5e-3 0.1e-3 0.1e-3 0.1e-3 0.1e-3 0.1e-3 0.1e-3 )
+set windows = ( 100e-6 80e-6 80e-6 80e-6 80e-6 80e-6 80e-6 )
+let times = vector(7)
+let missed = vector(7) * 0
+let case = 1
+while case le 7
+  set figure = $figures[$&case]
+  set tolerance = $tolerances[$&case]
+  set window = $windows[$&case]
+  alterparam code_from = $tos[$&case]
+  alterparam cal_from = 1
+  alterparam code_to = $tos[$&case]
+  alterparam cal_to = 1
+  reset
+  op
+  let final_now = v(vref)
+  set final = $&final_now
+  alterparam code_from = $froms[$&case]
+  alterparam cal_from = $cals[$&case]
+  reset
+  let stop_time = 5e-6 + $window
+  tran 20n $&stop_time
+  let outside = (time gt 5e-6) * (abs(v(vref) - $final) gt $tolerance)
   let last = vecmax(outside * time)
-  let times[window] = 1e6 * (last - start) * (last gt start)
-  let window = window + 1
+  let stop = time[length(time) - 1]
+  let index = case - 1
+  let times[index] = 1e6 * (last - 5e-6) * (last gt 5e-6)
+  let missed[index] = last ge stop - 1e-9
+  if missed[index] gt 0
+    echo "$figure = nan"
+  else
+    let shown = times[index]
+    echo "$figure = $&shown"
+  end
+  let case = case + 1
 end
-let vref_settle_16_us = times[0]
-let vref_settle_24_us = times[1]
-let vref_settle_20_us = times[2]
-let vref_settle_21_us = times[3]
-let vref_settle_us = vecmax(times)
-echo "vref_settle_16_us = $&vref_settle_16_us"
-echo "vref_settle_24_us = $&vref_settle_24_us"
-echo "vref_settle_20_us = $&vref_settle_20_us"
-echo "vref_settle_21_us = $&vref_settle_21_us"
-echo "vref_settle_us = $&vref_settle_us"
 
-* CELL CURRENT
-* Taken at code 16 with cal_mode high, once settled.
-meas tran idd avg i(vmeter) from=90u to=110u
-let vref_idd_na = 1e9 * idd
-echo "vref_idd_na = $&vref_idd_na"
+* WORST ONE-CODE STEP
+let vref_settle_step_us = vecmax(times[1,6])
+if vecmax(missed[1,6]) gt 0
+  echo "vref_settle_step_us = nan"
+else
+  echo "vref_settle_step_us = $&vref_settle_step_us"
+end
 .endc
 .end
