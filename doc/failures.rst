@@ -7,6 +7,31 @@ simulations in ngspice through ``signoff sim`` at the corner named.
 Divider and comparator
 ----------------------
 
+Monitor drew 1447 nA at ff_hot
+  The divider drew 1255 nA of it, 43 times its tt current, because the diode stack's current rises
+  exponentially with supply and temperature. The units were cut from w=520 l=0.75 to w=400 l=1.75,
+  about 2.3 nA at tt and 135 nA at ff_hot, and the units' own gate capacitance now carries most of the
+  tap's charge when the mux returns it from VCAL (``divider_return``, at most 0.78 mV at 25 us).
+
+Extracted divider made every whole-monitor run three times slower
+  Drawn in fingers of 4 um, the three units extracted as 318 devices, and a trip run took 163 s
+  against 57 s on the schematic. The units are now 16 fingers of 25 um each (58 extracted devices).
+  Wide fingers carry about half the current per micron of narrow ones in this model, so the length
+  was chosen again for the current (l=1.3 um, then 1.75 um when the reference needed more of the
+  budget).
+
+P-diffusion farther than 15 um from an n-tap (LU.3)
+  The first divider layout tapped each unit's well only along its source spine, and Magic flagged 228
+  places in the middle of the 51 um rows. Every row now has an n-tap strip below it, which also
+  carries the row's sources, and one more lies above the top row.
+
+Tap capacitor too large once the wells were extracted
+  The schematic estimated the n-wells with deep n-well junction models, which loaded mid and tap more
+  than Magic's extraction does, and the tap fell 2.2 mV too far after the 1.70 to 1.55 V step at
+  ss_cold. The balancing capacitors are trimmed on the extracted netlist. tt and ss_cold want sizes
+  about 10 um2 apart, because the comparator's input capacitance moves with its operating point, so
+  the tap capacitor sits between them (7.2 x 7.2 um, -0.22 and +0.46 mV after the step).
+
 Divider current 41.5 nA instead of 30 nA
   The units were first sized in plain ngspice, but signoff starts the sky130 models with
   ``ngbehavior=hsa``, which gives multi-finger devices more current. The units were resized under
@@ -130,6 +155,18 @@ Synthesis made the state one-hot
 
 Whole monitor
 -------------
+
+Trip bench signature lost to a start-up glitch
+  A faster signature sweep (1 V/ms from 1.40 V) found no comparator flip, because ``good`` is high
+  from 18 us to 240 us after the supply reaches 1.40 V and the flip fell inside that window. The
+  sweep now starts at 0.6 ms. At 1 V/ms the two decks' signatures also differed by up to 0.065 mV
+  through their different time steps, so the sweep runs at 0.25 V/ms over 1.38 to 1.60 V, which holds
+  the code-0 flip at every corner (0.004 to 0.015 mV).
+
+Idle bench took 6.6 minutes at ff_hot
+  137 s of it is the expansion of the kit-cell netlist, and each clock cycle of the kit cells at
+  transistor level costs about 6 s. The clock now stops after 48 cycles, 40 us after CAL_DONE, and the
+  current is averaged over 0.8 to 1.0 ms.
 
 Signature of the trip bench lost to d_cosim
   The trip bench first took its 27 C signature from a DC sweep and then ran the search in a transient
