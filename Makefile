@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-CTRL_PORTS = clk en bias_ok good trim0 trim1 trim2 trim3 trim4 cal_mode hyst_en hyst_force cal_done
+CTRL_PORTS = clk por_n en bias_ok good trim0 trim1 trim2 trim3 trim4 cal_mode hyst_en hyst_force cal_done
 
 export PDK_ROOT
 export TMPDIR = /tmp

@@ -1,11 +1,11 @@
-.subckt irotrip_logic VDD VSS clk en bias_ok good trim0 trim1 trim2 trim3 trim4
+.subckt irotrip_logic VDD VSS clk por_n en bias_ok good trim0 trim1 trim2 trim3 trim4
 + cal_mode hyst_en hyst_force cal_done
 
 * INPUT BRIDGES
 * One threshold at half of the lowest specified supply, so an input on its way
 * between rails never reaches Icarus as unknown, and a buffer powered below
-* 0.6 V reads as low (bias_ok then holds the logic in reset).
-abridge_in [clk bias_ok en good] [clk_d bias_ok_d en_d good_d] irotrip_logic_in
+* 0.6 V reads as low (por_n then holds the logic in reset).
+abridge_in [clk por_n bias_ok en good] [clk_d por_n_d bias_ok_d en_d good_d] irotrip_logic_in
 .model irotrip_logic_in adc_bridge in_low=0.6 in_high=0.6
 
 * SEARCH LOGIC
@@ -14,7 +14,7 @@ abridge_in [clk bias_ok en good] [clk_d bias_ok_d en_d good_d] irotrip_logic_in
 * same deck leaves every output stuck low with a mismatched-count warning.
 * The vectors follow the port order of irotrip_ctrl, and d_cosim maps a bus
 * MSB first, so trim4 leads the output vector.
-alogic [clk_d bias_ok_d en_d good_d]
+alogic [clk_d por_n_d bias_ok_d en_d good_d]
 + [trim4_d trim3_d trim2_d trim1_d trim0_d cal_mode_d hyst_en_d hyst_force_d cal_done_d]
 + irotrip_logic_ivl
 .model irotrip_logic_ivl d_cosim simulation="ivlng" sim_args=["$ROOT/build/irotrip_ctrl.vvp"]

@@ -4,6 +4,7 @@
 
 module irotrip_ctrl (
     input  logic       clk,
+    input  logic       por_n,
     input  logic       bias_ok,
     input  logic       en,
     input  logic       good,
@@ -17,65 +18,78 @@ module irotrip_ctrl (
   typedef enum logic [2:0] {
     IDLE,
     SETTLE,
+    PRESET,
     SEARCH,
     VERIFY_LOW,
     VERIFY_HIGH,
-    CHECK,
-    DONE
+    CHECK
   } state_t;
 
   state_t     state;
-  logic [1:0] power_sync;
-  logic [1:0] enable_sync;
-  logic       power_rst_n;
   logic       search_clear_n;
-  logic       search_rst_n;
+  logic [1:0] enable_sync;
+  logic [1:0] bias_sync;
+  logic       run;
   logic       good_sample;  // good one edge ago
   logic       good_previous;  // good two edges ago
   logic [1:0] count;
   logic [2:0] bit_index;
-  logic [4:0] kept;
+  logic [4:0] trial;  // code under test
+  logic [4:0] kept;  // code that the search settled on
   logic [4:0] decided;
+  logic       search_hyst_en;
 
-  // RESET SYNCHRONISERS
-  always_ff @(posedge clk or negedge bias_ok)
-    if (!bias_ok) power_sync <= 2'b00;
-    else power_sync <= {power_sync[0], 1'b1};
-
-  assign power_rst_n = power_sync[1];
-
-  // EN low clears the search only until the trim is held. cal_done sits on
-  // the reset that it gates, so a high cal_done keeps the search reset off
-  // until bias_ok drops. Synthesis and STA report this as a loop through the
-  // reset pins. It is intended and stable, and it keeps cal_done and the code
-  // on one reset net when EN falls at the edge that sets cal_done.
-  assign search_clear_n = power_rst_n & (en | cal_done);
+  // RESETS
+  // Both asynchronous clears come straight from input pins. por_n clears
+  // everything, EN clears the search alone. The held code and flag are
+  // outside the search, so EN low after CAL_DONE leaves them alone.
+  assign search_clear_n = por_n & en;
 
   always_ff @(posedge clk or negedge search_clear_n)
-    if (!search_clear_n) enable_sync <= 2'b00;
-    else enable_sync <= {enable_sync[0], 1'b1};
+    if (!search_clear_n) begin
+      enable_sync <= 2'b00;
+      bias_sync   <= 2'b00;
+    end else begin
+      enable_sync <= {enable_sync[0], 1'b1};
+      bias_sync   <= {bias_sync[0], bias_ok};
+    end
 
-  assign search_rst_n = enable_sync[1];
+  // bias_ok acts through its synchroniser, so it holds and restarts the search
+  // only while the clock runs, which the port rules require until CAL_DONE.
+  assign run = enable_sync[1] & bias_sync[1] & ~cal_done;
+
+  // OUTPUTS
+  // trial is already the kept code when CAL_DONE rises, and the search clears
+  // it one edge later, so the OR holds the code without a glitch.
+  assign trim    = trial | (kept & {5{cal_done}});
+  assign hyst_en = search_hyst_en | cal_done;
 
   // COMPARATOR SAMPLES
-  always_ff @(posedge clk or negedge search_rst_n)
-    if (!search_rst_n) {good_previous, good_sample} <= 2'b00;
+  always_ff @(posedge clk or negedge search_clear_n)
+    if (!search_clear_n) {good_previous, good_sample} <= 2'b00;
+    else if (!run) {good_previous, good_sample} <= 2'b00;
     else {good_previous, good_sample} <= {good_sample, good};
 
   // SEARCH SEQUENCER
-  assign decided = good_sample ? trim : trim & ~(5'b00001 << bit_index);
+  assign decided = good_sample ? trial : trial & ~(5'b00001 << bit_index);
 
-  always_ff @(posedge clk or negedge search_rst_n)
-    if (!search_rst_n) begin
-      state      <= IDLE;
-      count      <= 2'd0;
-      bit_index  <= 3'd0;
-      kept       <= 5'd0;
-      trim       <= 5'd0;
-      cal_mode   <= 1'b0;
-      hyst_en    <= 1'b0;
-      hyst_force <= 1'b0;
-      cal_done   <= 1'b0;
+  always_ff @(posedge clk or negedge search_clear_n)
+    if (!search_clear_n) begin
+      state          <= IDLE;
+      count          <= 2'd0;
+      bit_index      <= 3'd0;
+      trial          <= 5'd0;
+      cal_mode       <= 1'b0;
+      search_hyst_en <= 1'b0;
+      hyst_force     <= 1'b0;
+    end else if (!run) begin
+      state          <= IDLE;
+      count          <= 2'd0;
+      bit_index      <= 3'd0;
+      trial          <= 5'd0;
+      cal_mode       <= 1'b0;
+      search_hyst_en <= 1'b0;
+      hyst_force     <= 1'b0;
     end else begin
       count <= count + 2'd1;
 
@@ -89,25 +103,32 @@ module irotrip_ctrl (
 
         SETTLE:
         if (count == 2'd3 && good_sample && good_previous) begin
-          state     <= SEARCH;
+          state     <= PRESET;
           cal_mode  <= 1'b1;
           bit_index <= 3'd4;
-          trim      <= 5'b10000;
+          trial     <= 5'b10000;
+        end
+
+        // The reference moves by half its range to mid scale here, the
+        // largest step of the search, so it gets two cycles more than a bit.
+        PRESET:
+        if (count == 2'd1) begin
+          state <= SEARCH;
+          count <= 2'd0;
         end
 
         SEARCH:
         if (count == 2'd3) begin
           if (bit_index != 3'd0) begin
             bit_index <= bit_index - 3'd1;
-            trim      <= decided | (5'b00001 << (bit_index - 3'd1));
+            trial     <= decided | (5'b00001 << (bit_index - 3'd1));
           end else if (decided == 5'd0 || decided == 5'd31) begin
             state    <= SETTLE;
             cal_mode <= 1'b0;
-            trim     <= 5'd0;
+            trial    <= 5'd0;
           end else begin
             state <= VERIFY_LOW;
-            kept  <= decided;
-            trim  <= decided - 5'd1;
+            trial <= decided - 5'd1;
           end
         end
 
@@ -115,52 +136,55 @@ module irotrip_ctrl (
         if (count == 2'd3) begin
           if (good_sample) begin
             state <= VERIFY_HIGH;
-            trim  <= (kept == 5'd30) ? 5'd31 : kept + 5'd2;
+            trial <= (kept == 5'd30) ? 5'd31 : kept + 5'd2;
           end else begin
             state    <= SETTLE;
             cal_mode <= 1'b0;
-            trim     <= 5'd0;
+            trial    <= 5'd0;
           end
         end
 
         VERIFY_HIGH:
         if (count == 2'd3) begin
           if (!good_sample) begin
-            state      <= CHECK;
-            cal_mode   <= 1'b0;
-            hyst_en    <= 1'b1;
-            hyst_force <= 1'b1;
-            trim       <= kept;
+            state          <= CHECK;
+            cal_mode       <= 1'b0;
+            search_hyst_en <= 1'b1;
+            hyst_force     <= 1'b1;
+            trial          <= kept;
           end else begin
             state    <= SETTLE;
             cal_mode <= 1'b0;
-            trim     <= 5'd0;
+            trial    <= 5'd0;
           end
         end
 
-        // cal_done is the capture flop of this decision, and the state follows
-        // it one edge later, so a sample that resolves late can never leave
-        // the two disagreeing.
+        // The held side takes the decision at count 2. A pass clears run, so
+        // the search goes idle at the next edge. A failure starts again here.
         CHECK: begin
-          if (count == 2'd2) begin
-            cal_done   <= good;
-            hyst_force <= 1'b0;
-          end
+          if (count == 2'd2) hyst_force <= 1'b0;
           if (count == 2'd3) begin
-            if (cal_done) begin
-              state <= DONE;
-            end else begin
-              state   <= SETTLE;
-              hyst_en <= 1'b0;
-              trim    <= 5'd0;
-            end
+            state          <= SETTLE;
+            search_hyst_en <= 1'b0;
+            trial          <= 5'd0;
           end
         end
-
-        DONE: count <= count;
 
         default: state <= IDLE;
       endcase
+    end
+
+  // HELD CODE AND FLAG
+  // Cleared by por_n alone. cal_done is the capture flop of the final check,
+  // so a sample that resolves late cannot leave the flag and the code apart.
+  always_ff @(posedge clk or negedge por_n)
+    if (!por_n) begin
+      kept     <= 5'd0;
+      cal_done <= 1'b0;
+    end else if (run) begin
+      if (state == SEARCH && count == 2'd3 && bit_index == 3'd0 && decided != 5'd0 && decided != 5'd31)
+        kept <= decided;
+      if (state == CHECK && count == 2'd2) cal_done <= good;
     end
 
 endmodule

@@ -13,9 +13,23 @@ set dont_use {}
 foreach pattern $avoid { lappend dont_use -dont_use $pattern }
 
 # SYNTHESIS
+# check -assert stops the build on a logic loop, which synth only reports. It
+# runs on the coarse cells, since a loop through a reset pin is lost once the
+# flops are split into fine cells.
 read_slang rtl/irotrip_ctrl.sv
 hierarchy -check -top irotrip_ctrl
+yosys proc
+check -assert
 synth -top irotrip_ctrl -flatten -nofsm
+
+# RESET STRUCTURE
+# The build also stops on any flop output in the combinational cone of an
+# asynchronous clear, set or load pin, loop or not.
+select -set flops {t:$_*DFF*}
+select -set async_nets @flops {%x:+[R,S,L,AD]} @flops %d
+select -set async_cone @async_nets %cie*
+select -assert-none @async_cone {%ci1:+[Q]} @flops %i
+select -clear
 
 # MAPPING
 dfflibmap -liberty $liberty {*}$dont_use

@@ -11,15 +11,17 @@ xvref VDD VSS trim0_a trim1_a trim2_a trim3_a trim4_a cal_mode_a vref irotrip_vr
 xmux VDD VSS tap VCAL vref cal_mode_a inp inm irotrip_mux
 xcomparator VDD VSS vbp inp inm cal_mode_a hyst_en_a hyst_force_a good irotrip_comparator
 xreset VDD VSS good CAL_DONE EN RST_N irotrip_reset
+xpor VDD VSS por_n irotrip_por
 
 * ANALOG TO LOGIC
 xbuf_clk CLK VSS VSS VDD VDD clk_l sky130_fd_sc_hd__buf_1
 xbuf_en EN VSS VSS VDD VDD en_l sky130_fd_sc_hd__buf_1
+xbuf_por_n por_n VSS VSS VDD VDD por_n_l sky130_fd_sc_hd__buf_1
 xbuf_bias_ok bias_ok VSS VSS VDD VDD bias_ok_l sky130_fd_sc_hd__buf_1
 xbuf_good good VSS VSS VDD VDD good_l sky130_fd_sc_hd__buf_1
 
 * LOGIC
-xlogic VDD VSS clk_l en_l bias_ok_l good_l trim0_l trim1_l trim2_l trim3_l trim4_l
+xlogic VDD VSS clk_l por_n_l en_l bias_ok_l good_l trim0_l trim1_l trim2_l trim3_l trim4_l
 + cal_mode_l hyst_en_l hyst_force_l cal_done_l irotrip_logic
 
 * LOGIC TO ANALOG

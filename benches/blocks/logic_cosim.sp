@@ -3,11 +3,13 @@ irotrip_logic through d_cosim, power-up and one search
 
 * SUPPLY AND INPUTS
 vsupply vdd 0 pwl(0 0 10u {vdd})
-vclock clock_s 0 pulse(0 {vdd} 5u 1n 1n 4.999u 10u)
-vbias bias_ok_s 0 pwl(0 0 15u 0 15.1u {vdd})
-venable enable_s 0 pwl(0 0 40u 0 40.1u {vdd})
+vclock clock_s 0 pulse(0 {vdd} 5u 1n 1n 4.999u 10u 48)
+vpor por_s 0 pwl(0 0 12u 0 12.1u {vdd} 482u {vdd} 482.1u 0 487u 0 487.1u {vdd})
+vbias bias_ok_s 0 pwl(0 0 15u 0 15.1u {vdd} 445u {vdd} 445.1u 0 465u 0 465.1u {vdd})
+venable enable_s 0 pwl(0 0 20u 0 20.1u {vdd} 430u {vdd} 430.1u 0 440u 0 440.1u {vdd})
 xbuf_clk clock_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_1
 xbuf_en enable_s 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
+xbuf_por_n por_s 0 0 vdd vdd por_n sky130_fd_sc_hd__buf_1
 xbuf_bias_ok bias_ok_s 0 0 vdd vdd bias_ok sky130_fd_sc_hd__buf_1
 xbuf_good good_r 0 0 vdd vdd good sky130_fd_sc_hd__buf_1
 
@@ -21,7 +23,7 @@ rcompare good_b good_r 100k
 ccompare good_r 0 50f $ estimated wire load
 
 * LOGIC AND OUTPUT BUFFERS
-xlogic vdd 0 clk en bias_ok good trim0 trim1 trim2 trim3 trim4
+xlogic vdd 0 clk por_n en bias_ok good trim0 trim1 trim2 trim3 trim4
 + cal_mode hyst_en hyst_force cal_done irotrip_logic
 xbuf_trim0 trim0 0 0 vdd vdd trim0_a sky130_fd_sc_hd__buf_1
 xbuf_trim1 trim1 0 0 vdd vdd trim1_a sky130_fd_sc_hd__buf_1
@@ -35,7 +37,7 @@ xbuf_cal_done cal_done 0 0 vdd vdd cal_done_a sky130_fd_sc_hd__buf_1
 
 .save v(en) v(cal_done_a) v(cal_mode_a) v(hyst_en_a) v(hyst_force_a)
 + v(trim0_a) v(trim1_a) v(trim2_a) v(trim3_a) v(trim4_a)
-.tran 1u 430u
+.tran 1u 500u
 
 * SEARCH LENGTH AND KEPT CODE
 .meas tran enable_at when v(en)={0.5 * vdd} rise=1
@@ -52,4 +54,25 @@ xbuf_cal_done cal_done 0 0 vdd vdd cal_done_a sky130_fd_sc_hd__buf_1
 .meas tran hyst_en_done find v(hyst_en_a) at=425u
 .meas tran hyst_force_done find v(hyst_force_a) at=425u
 .meas tran cal_mode_done find v(cal_mode_a) at=425u
+
+* HELD STATE
+* EN low for 10 us and bias_ok low for 20 us with the clock running keep the
+* code and CAL_DONE. por_n low for 5 us with the clock stopped clears them.
+.meas tran kept0 find v(trim0_a) at=478u
+.meas tran kept1 find v(trim1_a) at=478u
+.meas tran kept2 find v(trim2_a) at=478u
+.meas tran kept3 find v(trim3_a) at=478u
+.meas tran kept4 find v(trim4_a) at=478u
+.meas tran code_kept param='(kept0 > 0.5 * vdd) + 2 * (kept1 > 0.5 * vdd) + 4 * (kept2 > 0.5 * vdd) + 8 * (kept3 > 0.5 * vdd) + 16 * (kept4 > 0.5 * vdd)'
+.meas tran done_low_min min v(cal_done_a) from=430u to=478u
+.meas tran hyst_en_low_min min v(hyst_en_a) from=430u to=478u
+.meas tran done_kept param='(done_low_min > 0.5 * vdd) * (hyst_en_low_min > 0.5 * vdd)'
+.meas tran cleared0 find v(trim0_a) at=495u
+.meas tran cleared1 find v(trim1_a) at=495u
+.meas tran cleared2 find v(trim2_a) at=495u
+.meas tran cleared3 find v(trim3_a) at=495u
+.meas tran cleared4 find v(trim4_a) at=495u
+.meas tran code_cleared param='(cleared0 > 0.5 * vdd) + 2 * (cleared1 > 0.5 * vdd) + 4 * (cleared2 > 0.5 * vdd) + 8 * (cleared3 > 0.5 * vdd) + 16 * (cleared4 > 0.5 * vdd)'
+.meas tran done_after_clear max v(cal_done_a) from=486u to=500u
+.meas tran done_cleared param='done_after_clear < 0.5 * vdd'
 .end

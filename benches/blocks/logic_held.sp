@@ -8,11 +8,12 @@ vsupply vdd 0 {vdd}
 vclock clock_s 0 0
 xbuf_clk clock_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_1
 xbuf_en vdd 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
+xbuf_por_n vdd 0 0 vdd vdd por_n sky130_fd_sc_hd__buf_1
 xbuf_bias_ok vdd 0 0 vdd vdd bias_ok sky130_fd_sc_hd__buf_1
 xbuf_good vdd 0 0 vdd vdd good sky130_fd_sc_hd__buf_1
 
 * WRAPPER AND OUTPUT BUFFERS
-xlogic vdd 0 clk en bias_ok good trim0 trim1 trim2 trim3 trim4
+xlogic vdd 0 clk por_n en bias_ok good trim0 trim1 trim2 trim3 trim4
 + cal_mode hyst_en hyst_force cal_done irotrip_logic
 xbuf_trim0 trim0 0 0 vdd vdd trim0_a sky130_fd_sc_hd__buf_1
 xbuf_trim1 trim1 0 0 vdd vdd trim1_a sky130_fd_sc_hd__buf_1

@@ -10,6 +10,8 @@ module irotrip_ctrl_tb;
   localparam real HYSTERESIS = 0.010;  // at the comparator input, V
   localparam real SLOWEST_NS = 25000.0;  // comparator settling at 1 mV
   localparam real BIAS_ON = 0.8;  // bias_ok threshold, V
+  localparam real POR_FALL = 0.6;  // por_n falling level, V
+  localparam real POR_RISE = 0.7;  // por_n rising level, V
   localparam real COMPARATOR_MIN = 1.4;  // below this the comparator has no headroom and reports low, V
 
   // ANALOG STATE
@@ -17,10 +19,12 @@ module irotrip_ctrl_tb;
   real  vcal = 0.54;
   real  offset = 0.0;  // comparator offset, referred to the reference
   logic bias_auto = 1'b1;
+  logic por_auto = 1'b1;
 
   // DUT
   logic       clk = 1'b0;
   logic       clock_run = 1'b1;
+  logic       por_n = 1'b0;
   logic       bias_ok = 1'b0;
   logic       en = 1'b0;
   logic       good = 1'b0;
@@ -43,6 +47,8 @@ module irotrip_ctrl_tb;
   endfunction
 
   always @(vdd or bias_auto) if (bias_auto) bias_ok = (vdd > BIAS_ON);
+
+  always @(vdd or por_auto) if (por_auto) por_n = (vdd > ((por_n === 1'b1) ? POR_FALL : POR_RISE));
 
   // The comparator output follows its input after a delay that grows as the
   // overdrive shrinks, 25 us at 1 mV. An unknown control input makes it unknown.
@@ -101,7 +107,7 @@ module irotrip_ctrl_tb;
 
   // Once CAL_DONE is high the code and flag hold until power-on.
   always @(trim or cal_done)
-    if (watch_code && bias_ok === 1'b1 && (trim !== held_code || cal_done !== 1'b1))
+    if (watch_code && por_n === 1'b1 && (trim !== held_code || cal_done !== 1'b1))
       fail($sformatf("held code moved to %0d (cal_done %b)", trim, cal_done));
 
   // HELPERS
@@ -222,6 +228,7 @@ module irotrip_ctrl_tb;
       if (cal_done === 1'b1) break;
       restarts++;
     end
+    #1;
     if (cal_done === 1'b1) fail("missing VCAL: CAL_DONE rose");
     if (trim !== 5'd0) fail($sformatf("missing VCAL: code %0d after a restart", trim));
 
@@ -341,18 +348,22 @@ module irotrip_ctrl_tb;
   task automatic case_unknown_reset();
     int cycles;
 
-    // Unknown bias_ok and EN, then a clean release
+    // Every input unknown, then the power-on clear alone, then a clean release
     bias_auto = 1'b0;
+    por_auto = 1'b0;
     vdd = 1.8;
     vcal = 0.54;
     offset = 0.0;
+    por_n = 1'bx;
     bias_ok = 1'bx;
     en = 1'bx;
-    #30000;
-    bias_ok = 1'b0;
-    en = 1'b0;
+    #30000 por_n = 1'b0;
     #1000;
     check_unknown = 1'b1;
+    #20000;
+    bias_ok = 1'b0;
+    en = 1'b0;
+    #10000 por_n = 1'b1;
     #20000 bias_ok = 1'b1;
     #20000 en = 1'b1;
     run_search(60, cycles);
@@ -360,7 +371,115 @@ module irotrip_ctrl_tb;
     #100000;
     check_unknown = 1'b0;
     bias_auto = 1'b1;
+    por_auto = 1'b1;
     $display("case unknown reset: code %0d", trim);
+  endtask
+
+  task automatic case_brownout_keeps();
+    int cycles;
+    power_on(1.8);
+    vcal = 0.54;
+    offset = 0.001;
+    run_search(60, cycles);
+    expect_done("brown-out", cycles, expected_code(), 40);
+    hold_code();
+
+    // VCAL removed and clock stopped, then 200 us at 0.75 V, where bias_ok and
+    // the comparator drop and por_n stays high
+    vcal = 0.0;
+    clock_run = 1'b0;
+    #100000 vdd = 0.75;
+    #1000;
+    if (bias_ok !== 1'b0 || por_n !== 1'b1 || good !== 1'b0) fail("brown-out: the model did not drop bias_ok alone");
+    #199000 vdd = 1.8;
+    #100000;
+
+    // The same dip with the clock running
+    clock_run = 1'b1;
+    #100000 vdd = 0.75;
+    #200000 vdd = 1.8;
+    #200000;
+    if (trim !== held_code || cal_done !== 1'b1 || hyst_en !== 1'b1 || cal_mode !== 1'b0 || hyst_force !== 1'b0)
+      fail($sformatf("brown-out: code %0d cal_done %b hyst_en %b cal_mode %b hyst_force %b after the dips",
+                     trim, cal_done, hyst_en, cal_mode, hyst_force));
+    watch_code = 1'b0;
+    $display("case brown-out keeps: code %0d", trim);
+  endtask
+
+  task automatic case_power_on_after_done();
+    int cycles;
+    power_on(1.8);
+    vcal = 0.54;
+    offset = -0.001;
+    run_search(60, cycles);
+    expect_done("power-on after done", cycles, expected_code(), 40);
+
+    // 200 us at 0.3 V with VCAL removed and the clock stopped
+    vcal = 0.0;
+    clock_run = 1'b0;
+    #100000 vdd = 0.3;
+    #1000;
+    if (por_n !== 1'b0) fail("power-on after done: the model kept por_n high at 0.3 V");
+    if (trim !== 5'd0 || cal_done !== 1'b0 || hyst_en !== 1'b0 || cal_mode !== 1'b0 || hyst_force !== 1'b0)
+      fail("power-on after done: por_n low did not clear code and flag without a clock edge");
+    #199000 vdd = 1.8;
+    #100000;
+    if (trim !== 5'd0 || cal_done !== 1'b0) fail("power-on after done: code or flag came back");
+
+    // The chip holds EN low until VCAL has settled, then a new search runs
+    en = 1'b0;
+    vcal = 0.552;
+    clock_run = 1'b1;
+    #50000;
+    run_search(60, cycles);
+    expect_done("new search after the power-on", cycles, expected_code(), 40);
+    $display("case power-on after done: code %0d after the new search", trim);
+  endtask
+
+  task automatic case_power_on_in_search();
+    int cycles;
+    power_on(1.8);
+    vcal = 0.546;
+    offset = 0.0;
+    check_unknown = 1'b1;
+
+    // por_n low for 50 us in the third bit, EN held high
+    en = 1'b1;
+    wait (cal_mode === 1'b1);
+    repeat (9) @(posedge clk);
+    #2000 vdd = 0.3;
+    #100;
+    if (trim !== 5'd0 || cal_mode !== 1'b0 || hyst_en !== 1'b0 || hyst_force !== 1'b0 || cal_done !== 1'b0)
+      fail("power-on in the search: por_n low did not clear it without a clock edge");
+    #49900 vdd = 1.8;
+    run_search(60, cycles);
+    expect_done("power-on in the search", cycles, expected_code(), 40);
+    check_unknown = 1'b0;
+    $display("case power-on in the search: %0d cycles after the supply returned, code %0d", cycles, trim);
+  endtask
+
+  task automatic case_bias_in_search();
+    int cycles;
+    int first;
+    power_on(1.8);
+    vcal = 0.537;
+    offset = 0.0;
+    first = searches;
+
+    // bias_ok low for 50 us in the second bit with the clock running
+    en = 1'b1;
+    wait (cal_mode === 1'b1);
+    repeat (5) @(posedge clk);
+    #2000 vdd = 0.75;
+    repeat (3) @(posedge clk);
+    #100;
+    if (trim !== 5'd0 || cal_mode !== 1'b0 || hyst_en !== 1'b0 || hyst_force !== 1'b0)
+      fail("bias in the search: bias_ok low did not clear the search within three edges");
+    #20000 vdd = 1.8;
+    run_search(60, cycles);
+    expect_done("bias in the search", cycles, expected_code(), 40);
+    if (searches - first < 2) fail("bias in the search: the search did not start again");
+    $display("case bias in the search: %0d cycles after bias_ok returned, code %0d", cycles, trim);
   endtask
 
   task automatic report();
@@ -386,6 +505,10 @@ module irotrip_ctrl_tb;
     case_slow_ramp();
     case_parked_supply();
     case_power_on_clears();
+    case_brownout_keeps();
+    case_power_on_after_done();
+    case_power_on_in_search();
+    case_bias_in_search();
     report();
     $finish;
   end
