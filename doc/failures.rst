@@ -128,8 +128,47 @@ Single bottom devices spoil the temperature behaviour
   Single pfet_01v8 bottom units (w=0.42, l from 0.5 to 2.0 um) make the reference drift up by 4 to
   11 mV at 70 C, and move the zero-TC level to 0.49 to 0.53 V. The two-device stacks were kept.
 
+Power-on clear
+--------------
+
+por_n high at 0.3 to 0.4 V on a slow ramp
+  Regular-threshold pull-ups cannot hold the internal nodes at such a low supply, and the follower
+  native's zero-VGS reverse current charged the memory node. The nodes that must be high at low supply
+  have long lvt pull-ups, the clear device is lvt, and the follower is longer.
+
+2.85 nA at ff_hot
+  lvt pMOS of l=1 um leaked 1.26 nA each when off. They are now regular-threshold devices, or lvt of
+  l=10 to 20 um, and the cell draws 1.63 nA at ff_hot.
+
+A dip to 0.8 V cleared the cell at ss_cold
+  The delay node's preset capacitor went to VDD, so the 1 us rising edge lifted the node to 0.7 V and
+  tripped the output. The capacitor now goes to VSS, with an lvt pull-up for power-up, and the node
+  peaks under 0.1 V even with 0.1 us edges.
+
+Falling level at 0.35 V
+  A hysteresis leg of l=0.25 um was far stronger than its W/L suggests, because the pfet threshold
+  falls at short lengths. The leg is now l=5 um.
+
 Logic and reset stage
 ---------------------
+
+Kit-cell search kept a wrong bit at ss_cold
+  ngspice lost breakpoints of the periodic pulse clock to round-off (a 5 us delay lost the edges at
+  155, 175 and 195 us) and then crossed a 1 ns edge in one step of 38 to 57 ns, in which some flops
+  took new data. The logic_cells and idle benches now write every clock edge into a PWL source. With
+  20 ns PWL edges the kit cells still fail, because ngspice steps 8 ns across the buffer's
+  sub-nanosecond output edge and flops change state on the falling clock edge. That is F3 of the
+  design review and stays open.
+
+Yosys missed the reset loop
+  ``check -assert`` after ``synth`` passed the old RTL, whose cal_done gated its own reset, because the
+  loop through the reset pin is gone once the flops are split into fine cells. The check now runs after
+  ``proc``, and a second check fails the build if any flop output reaches an asynchronous reset or set
+  pin. Each check alone fails the old RTL.
+
+Icarus "missing VCAL" case read code 1
+  trim is continuous logic from the trial register, and the check ran in the same time step as the
+  cal_mode edge, before trim had updated. The check waits 1 ns.
 
 Trim code bit-reversed under d_cosim
   d_cosim maps a multi-bit port MSB first, so ``trim[4]`` is the first element of the output vector.
@@ -162,6 +201,15 @@ Trip bench signature lost to a start-up glitch
   sweep now starts at 0.6 ms. At 1 V/ms the two decks' signatures also differed by up to 0.065 mV
   through their different time steps, so the sweep runs at 0.25 V/ms over 1.38 to 1.60 V, which holds
   the code-0 flip at every corner (0.004 to 0.015 mV).
+
+Search repeated without end at ss_cold
+  With the reference rebuilt for its drift rows, the whole monitor at ss_cold and 100 kHz kept code 24
+  where 22 was right, failed its verify read at 23 and searched again forever. 30 us after the 16 to
+  24 step the reference, whose time constant at ss_cold is about 16 us, still lagged by more than two
+  codes. A pre-settle of two cycles at code 16 after the supply check gives the largest step five
+  cycles, and the nominal sample then calibrates at 80, 100 and 120 kHz in 39 cycles, but 3 of 8
+  mismatch samples at 120 kHz still repeated on the 8-code step. The divider was cut to 135 nA at
+  ff_hot so that the reference could take more current.
 
 Idle bench took 6.6 minutes at ff_hot
   137 s of it is the expansion of the kit-cell netlist, and each clock cycle of the kit cells at
