@@ -13,6 +13,11 @@ xn_wide5 vbp vbn degen VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.
 xn_wide6 vbp vbn degen VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_wide7 vbp vbn degen VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* VBP HOLD
+* Every bias unit's gate hangs on vbp, and the comparator switches some of them with its boost, whose
+* channel charge kicked the unit current by 14% for 2 us. About 1.2 pF to VDD holds the gate voltage.
+xcvbp VDD vbp sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+
 * DEGENERATION RESISTOR
 * One 978 um strip of 0.35 um res_xhigh_po, about 5.6 MOhm. It is kept as a single device because
 * the kit model turns negative at hundreds of volts across a segment, and a chain of segments let

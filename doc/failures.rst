@@ -65,6 +65,12 @@ Hysteresis of 14.2 mV with a 4:3 width ratio
 Bias
 ----
 
+Bias current dipped 14% when the comparator's boost turned off
+  The comparator switches eight bias units in and out of its tail, and their channel charge kicked vbp,
+  so the unit current fell 14% for about 2 us some 400 us after power-up and the ramp bench read the
+  bias as settled only at 397 to 468 us. A 24 x 24 um MIM capacitor from vbp to VDD holds the gate
+  voltage. The bias now settles 26 to 44 us after the supply passes 1.2 V on the 10 us ramp.
+
 Start-up read 214 us on the 10 us ramp at tt
   The bias itself settles about 8 us after the supply passes 1.2 V. The block bench's window ran on
   into a later supply drop, during which vbp must slew with the supply on 10 nA, and its time step of
