@@ -217,6 +217,19 @@ Search repeated without end at ss_cold
   mismatch samples at 120 kHz still repeated on the 8-code step. The divider was cut to 135 nA at
   ff_hot so that the reference could take more current.
 
+Held code unknown in d_cosim when the clock starts late
+  In the trip bench the clock starts 2 ms after power-up. d_cosim hands Icarus por_n low from time zero
+  without an edge, and no clock edge came while it was low, so the held code and CAL_DONE stayed
+  unknown. trim, which ORs the held code in, then read as code 0 in the verify step, and the search
+  repeated at ss. The kit's flops are cleared by the level of their reset, so the d_cosim wrapper now
+  gives Icarus por_n high for the first nanosecond and lets it fall.
+
+Signature sweep missed the flip at ss and 27 C
+  The rebuilt reference puts code 0 lower, and at ss and 27 C the comparator already reported high at
+  1.38 V, the start of the sweep. The sweep now runs from 1.25 to 1.60 V. At 0.25 V/ms the two decks'
+  signatures then differed by 0.18 mV at ss_cold through a 2 us difference in the flip time, so the
+  sweep runs at 0.125 V/ms (0.012 to 0.041 mV at the three corners).
+
 Idle bench took 6.6 minutes at ff_hot
   137 s of it is the expansion of the kit-cell netlist, and each clock cycle of the kit cells at
   transistor level costs about 6 s. The clock now stops after 48 cycles, 40 us after CAL_DONE, and the

@@ -5,8 +5,18 @@
 * One threshold at half of the lowest specified supply, so an input on its way
 * between rails never reaches Icarus as unknown, and a buffer powered below
 * 0.6 V reads as low (por_n then holds the logic in reset).
-abridge_in [clk por_n bias_ok en good] [clk_d por_n_d bias_ok_d en_d good_d] irotrip_logic_in
+abridge_in [clk por_n bias_ok en good] [clk_d por_n_raw_d bias_ok_d en_d good_d] irotrip_logic_in
 .model irotrip_logic_in adc_bridge in_low=0.6 in_high=0.6
+
+* POWER-ON EDGE FOR ICARUS
+* The kit's flops are cleared by the level of por_n, but Icarus starts every
+* flop unknown and clears it only on a falling edge of por_n or on a clock edge
+* while por_n is low. A deck whose clock starts late would keep the held code
+* unknown, so por_n reaches Icarus high for the first nanosecond and then falls.
+vstart start 0 pwl(0 1.8 1n 1.8 1.1n 0)
+abridge_start [start] [start_d] irotrip_logic_in
+astart [por_n_raw_d start_d] por_n_d irotrip_logic_or
+.model irotrip_logic_or d_or(rise_delay=1e-12 fall_delay=1e-12)
 
 * SEARCH LOGIC
 * Icarus runs the .vvp once per ngspice session. In .op and .dc every output

@@ -18,12 +18,12 @@ from .waves import MeasureError, at, code_of, crossings, read
 ROOT = Path(__file__).resolve().parent.parent
 SIGNATURE_LIMIT_MV = 0.1
 SWEEP_START = 0.6e-3
-SWEEP_END = 1.48e-3
-SIGNATURE_END = 2.0e-3
-START = 2.1e-3  # EN rises, or the held code is applied
-CALIBRATION_END = 2.75e-3
-FALL_FROM = 3.25e-3
-RUN_END = 63.25e-3
+SWEEP_END = 3.4e-3
+SIGNATURE_END = 3.9e-3
+START = 4.0e-3  # EN rises, or the held code is applied
+CALIBRATION_END = 4.65e-3
+FALL_FROM = 5.15e-3
+RUN_END = 65.15e-3
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -33,11 +33,11 @@ class BenchError(Exception):
 
 STIMULUS = """
 * SUPPLY AND CHIP SIDE
-* The signature sweep runs from 1.38 to 1.60 V at 0.25 V/ms, the same in both decks, once good has settled
-* after power-up, then the search or the held code. RST_N is released at 1.72 V, and the falling trip is
-* approached at 2 mV/ms from 1.69 V, 30 mV above the window.
-vsupply vdd 0 pwl(0 0 10u 1.38 {sweep_start} 1.38 {sweep_end} 1.60 1580u {vdd} 2800u {vdd} 2900u 1.72 3100u 1.72
-+ 3150u 1.69 {fall_from} 1.69 {run_end} 1.57)
+* The signature sweep runs from 1.25 to 1.60 V at 0.125 V/ms, the same in both decks, once good has
+* settled after power-up, then the search or the held code. RST_N is released at 1.72 V, and the falling
+* trip is approached at 2 mV/ms from 1.69 V, 30 mV above the window.
+vsupply vdd 0 pwl(0 0 10u 1.25 {sweep_start} 1.25 {sweep_end} 1.60 3500u {vdd} 4700u {vdd} 4800u 1.72 5000u 1.72
++ 5050u 1.69 {fall_from} 1.69 {run_end} 1.57)
 vclk clk_src 0 pulse(0 {vdd} {clock_start} 20n 20n 4.98u 10u 60)
 rclk clk_src clk 1k
 ven en_src 0 pwl(0 0 {start} 0 {start_edge} {vdd})

@@ -43,25 +43,25 @@ def test_both_decks_share_the_netlist():
     elements = lambda lines: [line for line in lines if line[:1] in ("v", "r", "c", "x")]
     assert elements(first) == elements(second)
     assert ".include cosim.spice" in first and ".include cosim.spice" not in second
-    assert ".include held.spice" in second and ".param held_code=21 held_at=0.0021" in second
+    assert ".include held.spice" in second and ".param held_code=21 held_at=0.004" in second
     assert ".temp 27" in first
     assert second.index("option temp=27") < second.index("option temp=70")
 
 
 def test_the_decks_take_their_times_from_the_constants():
     text = calibration_deck("h.spice", "n.spice", "cosim.spice", 1.8)
-    assert "ven en_src 0 pwl(0 0 0.0021 0 0.0021001 {vdd})" in text
-    assert "meas tran sig_vref find v(xdut.vref) at=0.002" in text
-    assert "from=0.0006 to=0.00153" in text and "+ 3150u 1.69 0.00325 1.69 0.06325 1.57)" in text
+    assert "ven en_src 0 pwl(0 0 0.004 0 0.0040001 {vdd})" in text
+    assert "meas tran sig_vref find v(xdut.vref) at=0.0039" in text
+    assert "from=0.0006 to=0.00345" in text and "+ 5050u 1.69 0.00515 1.69 0.06515 1.57)" in text
     assert "{" not in text.replace("{vdd}", "")
 
 
 def fall(trip_v, pulses=0, start_high=True):
-    """A hold run: RST_N high from 2.2 ms, the supply falling at 2 mV/ms from 1.69 V at 3.25 ms, chatter after the trip."""
-    time = np.arange(0, 63.25e-3, 2e-6)
-    vdd = np.where(time < 3.25e-3, 1.69, 1.69 - (time - 3.25e-3) * 2.0)
-    high = (time > 2.2e-3) & (vdd > trip_v) if start_high else np.zeros_like(time, bool)
-    moment = 3.25e-3 + (1.69 - trip_v) / 2.0
+    """A hold run: RST_N high from 4.1 ms, the supply falling at 2 mV/ms from 1.69 V at 5.15 ms, chatter after the trip."""
+    time = np.arange(0, 65.15e-3, 2e-6)
+    vdd = np.where(time < 5.15e-3, 1.69, 1.69 - (time - 5.15e-3) * 2.0)
+    high = (time > 4.1e-3) & (vdd > trip_v) if start_high else np.zeros_like(time, bool)
+    moment = 5.15e-3 + (1.69 - trip_v) / 2.0
     for pulse in range(pulses):
         begin = moment + (pulse + 1) * 10e-6
         high |= (time >= begin) & (time < begin + 4e-6)
@@ -69,17 +69,17 @@ def fall(trip_v, pulses=0, start_high=True):
 
 
 def test_falling_trip_takes_the_one_edge():
-    assert falling_trip(fall(1.620), 3.25e-3) == (1, pytest.approx(1.620, abs=1e-4))
-    assert falling_trip(fall(1.640), 3.25e-3) == (1, pytest.approx(1.640, abs=1e-4))
+    assert falling_trip(fall(1.620), 5.15e-3) == (1, pytest.approx(1.620, abs=1e-4))
+    assert falling_trip(fall(1.640), 5.15e-3) == (1, pytest.approx(1.640, abs=1e-4))
 
 
 @pytest.mark.parametrize("pulses", [1, 3])
 def test_falling_trip_counts_chatter_and_gives_no_trip(pulses):
-    edges, trip = falling_trip(fall(1.620, pulses), 3.25e-3)
+    edges, trip = falling_trip(fall(1.620, pulses), 5.15e-3)
     assert edges == 1 + 2 * pulses and math.isnan(trip)
 
 
 def test_falling_trip_counts_every_edge_after_its_start_and_refuses_a_reset_that_never_falls():
-    assert falling_trip(fall(1.620), 2.0e-3)[0] == 2
-    edges, trip = falling_trip(fall(1.620, start_high=False), 3.25e-3)
+    assert falling_trip(fall(1.620), 3.9e-3)[0] == 2
+    edges, trip = falling_trip(fall(1.620, start_high=False), 5.15e-3)
     assert edges == 0 and math.isnan(trip)
