@@ -5,9 +5,9 @@ comparator supply step: good falls after a 1.70 to 1.55 V step with the divider 
 vsup vdd 0 pwl(0 {vdd} 20u {vdd} 40u 1.70 300u 1.70 301u 1.55)
 vhalf half 0 0.775
 
-* BIAS STAND-IN
-xbias_dio vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-ibias vbp 0 10n
+* BIAS
+xbias vdd 0 vbp vbn bias_ok irotrip_bias
+xload_bias_ok bias_ok 0 0 vdd vdd bias_ok_buf sky130_fd_sc_hd__buf_1
 
 * REFERENCE STAND-IN
 vref_src ref_src 0 0.54
