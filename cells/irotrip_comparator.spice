@@ -122,10 +122,4 @@ xaoi_nc hyst_on_n hyst_force VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1
 xhyst_inv_p hyst_on hyst_on_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhyst_inv_n hyst_on hyst_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* WIRE LOADS
-cwire_tail tail VSS 3f $ estimated wire load
-cwire_out1 out1 VSS 2f $ estimated wire load
-cwire_stage stage VSS 2f $ estimated wire load
-cwire_good good VSS 3f $ estimated wire load
-
 .ends irotrip_comparator

@@ -11,7 +11,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
-    "boundary": (235, 4),
+    "lvtn": (125, 44), "boundary": (235, 4),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
@@ -194,10 +194,11 @@ STRIP_METAL = 0.26
 
 
 class Island:
-    def __init__(self, kind, width, length, gates, strips):
+    def __init__(self, kind, width, length, gates, strips, low_threshold=False):
         if len(strips) != len(gates) + 1:
             raise ValueError("an island has one more strip than gates")
         self.kind, self.width, self.length = kind, width, length
+        self.low_threshold = low_threshold
         self.gates, self.strips = list(gates), list(strips)
         self.pitch = SD + length
 
@@ -210,7 +211,7 @@ def device_island(device, fingers=1):
     """An island of one schematic device, split into equal fingers with sources on both ends when even."""
     source, drain = device["s"], device["d"]
     strips = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
-    return Island(device["kind"], device["w"] / fingers, device["l"], [device["g"]] * fingers, strips)
+    return Island(device["kind"], device["w"] / fingers, device["l"], [device["g"]] * fingers, strips, device["lvt"])
 
 
 class Rows:
@@ -268,6 +269,8 @@ class Rows:
         canvas.box("diff", x, bottom, right, top)
         implant = "psdm" if island.kind == "p" else "nsdm"
         canvas.box(implant, x - IMPLANT_ENCLOSURE, bottom - IMPLANT_ENCLOSURE, right + IMPLANT_ENCLOSURE, top + IMPLANT_ENCLOSURE)
+        if island.low_threshold:
+            canvas.box("lvtn", x - 0.18, bottom - 0.18, right + 0.18, top + 0.18)
         pads = []
         for index, net in enumerate(island.gates):
             gate_left = x + SD + index * island.pitch
@@ -468,7 +471,8 @@ def schematic_devices(path):
             continue
         values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
         devices.append({"name": words[0], "d": words[1], "g": words[2], "s": words[3], "b": words[4],
-                        "kind": "p" if "pfet" in words[5] else "n", "w": float(values["w"]), "l": float(values["l"])})
+                        "kind": "p" if "pfet" in words[5] else "n", "lvt": words[5].endswith("_lvt"),
+                        "w": float(values["w"]), "l": float(values["l"])})
     return devices
 
 
