@@ -542,7 +542,9 @@ def picture(gds, png, layer_properties):
     view.load_layer_props(str(layer_properties))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), 1200, 420)
+    box = view.active_cellview().cell.dbbox()
+    height = max(300, min(1000, round(900 * box.height() / box.width())))
+    view.save_image(str(png), 900, height)
 
 
 def main():
