@@ -230,6 +230,18 @@ Signature sweep missed the flip at ss and 27 C
   signatures then differed by 0.18 mV at ss_cold through a 2 us difference in the flip time, so the
   sweep runs at 0.125 V/ms (0.012 to 0.041 mV at the three corners).
 
+Trip signatures differed by up to 0.52 mV with mismatch
+  With the regenerative comparator the decision kicks both inputs, and the two decks' time steps caught
+  the kick differently, so every mismatch sample failed the same-sample check (the reference, read
+  away from the flip, agreed to the microvolt). The inputs are now read 5 us before the flip (0.006 to
+  0.014 mV).
+
+Comparator five times slower on its extraction
+  The general placer ran every net through a bus across its row and a lane along the cell's edge, and
+  out1, the first stage's high-impedance output, carried 54 fF of wiring against the schematic's 2 fF
+  estimate (tail 149 fF, dio 104 fF). One step of 0.45 mV then took 45 to 57 us to resolve instead of
+  9 to 11 us, and a search at ss and 27 C with one mismatch sample repeated forever on a verify read.
+
 Idle bench took 6.6 minutes at ff_hot
   137 s of it is the expansion of the kit-cell netlist, and each clock cycle of the kit cells at
   transistor level costs about 6 s. The clock now stops after 48 cycles, 40 us after CAL_DONE, and the

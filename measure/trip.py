@@ -49,9 +49,12 @@ rcal cal_src vcal 10k
 .include {dut}
 """
 
+# The inputs are read 5 us ahead of the flip, because the decision kicks them, and the two decks' time steps
+# catch the kick differently.
 SIGNATURE = """meas tran sig_flip when v(xdut.good)=0.75 rise=1 from={sweep_start} to={sweep_stop}
-meas tran sig_inp find v(xdut.inp) at=sig_flip
-meas tran sig_inm find v(xdut.inm) at=sig_flip
+let sig_before = sig_flip - 5e-6
+meas tran sig_inp find v(xdut.inp) at=$&sig_before
+meas tran sig_inm find v(xdut.inm) at=$&sig_before
 meas tran sig_vref find v(xdut.vref) at={end}
 """
 SIGNATURE = SIGNATURE.replace("{end}", f"{SIGNATURE_END:g}").replace("{sweep_start}", f"{SWEEP_START:g}")
