@@ -56,6 +56,14 @@ sim: setup all
 	signoff sim signoff/irotrip.toml monitor --corner tt --out build/sim/monitor
 	$(PYTHON) -m measure.plot build/sim/monitor/spec/monitor/tt/monitor.data doc/monitor_tt.png
 
+# Each configuration's verdict goes to its own log, which CI reads.
+SIGNOFF_CONFIGS = irotrip_divider irotrip_comparator irotrip
+
 test: setup all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/irotrip.toml
+	mkdir -p build
+	for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run signoff/$$config.toml > build/signoff_$$config.log 2>&1; status=$$?; \
+	  cat build/signoff_$$config.log; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done

@@ -130,6 +130,18 @@ Reference settling at ss_cold, 55 us against 20 us
   current. The shorter natives also pull the reference down at ss_cold, so the margin above the top
   of the ss_cold trim range fell from 13.9 to 10.6 mV.
 
+Reference still settling at the 120 kHz capture at ss_cold
+  The output time constant C nUT / I was about 16 us at ss_cold (0.79 nA against about 480 fF with
+  the comparator and mux), so an 8-code step in the search still lagged by more than two codes at
+  the capture 25 us later, and 3 of 8 mismatch samples repeated their search at 120 kHz. The natives'
+  drains now sit on a node that a native cascode holds about 0.3 V above vref, its gate one pMOS
+  source-gate voltage higher, so the natives could be shortened to l=1.1 um without losing the line
+  row (0.16 mV at ff_hot). vref_settle fell from 69.1 to 46.3 us and the error at the capture after
+  an 8-code step to 2.1 mV (vref_dc and vref_settle, tt, ss_cold and ff_hot, schematic). The cell's
+  current rose to 12.6 nA at tt and 194 nA at ff_hot. The half step's ratio under mismatch spread
+  further, to -0.33 to 1.71 (3 sigma of 8 samples, was 0.18 to 0.78), because the shorter natives
+  match worse and the half step is small against their spread.
+
 Single bottom devices spoil the temperature behaviour
   Single pfet_01v8 bottom units (w=0.42, l from 0.5 to 2.0 um) make the reference drift up by 4 to
   11 mV at 70 C, and move the zero-TC level to 0.49 to 0.53 V. The two-device stacks were kept.

@@ -60,21 +60,30 @@ save v(vref)
 
 * CASES
 * The first is the search's largest step, 0 to 16 with cal_mode rising, judged
-* at 0.5 mV. The others are one-code steps with cal_mode high, up and down, at
-* mid scale (every bit toggles) and at both ends, judged at 0.1 mV. Each case
-* starts from the operating point of its first code and is judged against the
-* operating point of its second, and a case still outside at the end of its
-* window prints nan.
-set figures = ( vref_settle_large_us vref_settle_16_15_us vref_settle_15_16_us vref_settle_1_0_us vref_settle_0_1_us vref_settle_30_31_us vref_settle_31_30_us )
-set froms = ( 0 16 15 1 0 30 31 )
-set tos = ( 16 15 16 0 1 31 30 )
-set cals = ( 0 1 1 1 1 1 1 )
-set tolerances = ( 0.5e-3 0.1e-3 0.1e-3 0.1e-3 0.1e-3 0.1e-3 0.1e-3 )
-set windows = ( 100e-6 80e-6 80e-6 80e-6 80e-6 80e-6 80e-6 )
-let times = vector(7)
-let missed = vector(7) * 0
+* at 0.5 mV. The next six are one-code steps with cal_mode high, up and down, at
+* mid scale (every bit toggles) and at both ends, judged at 0.1 mV. The last two
+* are the search's 8-code steps from mid scale. Each case starts from the
+* operating point of its first code and is judged against the operating point of
+* its second, and a case still outside at the end of its window prints nan.
+set figures = ( vref_settle_large_us vref_settle_16_15_us vref_settle_15_16_us vref_settle_1_0_us vref_settle_0_1_us vref_settle_30_31_us vref_settle_31_30_us vref_settle_16_24_us vref_settle_16_8_us )
+set froms = ( 0 16 15 1 0 30 31 16 16 )
+set tos = ( 16 15 16 0 1 31 30 24 8 )
+set cals = ( 0 1 1 1 1 1 1 1 1 )
+set tolerances = ( 0.5e-3 0.1e-3 0.1e-3 0.1e-3 0.1e-3 0.1e-3 0.1e-3 0.5e-3 0.5e-3 )
+set windows = ( 100e-6 80e-6 80e-6 80e-6 80e-6 80e-6 80e-6 80e-6 80e-6 )
+
+* CAPTURE TIMES
+* The error is also read where the comparator captures at 120 kHz. The step from 0 to 16
+* gets five cycles, since the logic holds mid scale for two cycles before the first bit,
+* and every other step gets three. Zero marks a case without a capture figure.
+set captures = ( 41.7e-6 0 0 0 0 0 0 25e-6 25e-6 )
+set capture_figures = ( vref_capture_0_16_mv none none none none none none vref_capture_16_24_mv vref_capture_16_8_mv )
+
+let times = vector(9)
+let missed = vector(9) * 0
+let errors = vector(9) * 0
 let case = 1
-while case le 7
+while case le 9
   set figure = $figures[$&case]
   set tolerance = $tolerances[$&case]
   set window = $windows[$&case]
@@ -103,6 +112,21 @@ while case le 7
     let shown = times[index]
     echo "$figure = $&shown"
   end
+
+  * Error at the capture, interpolated between the two points around it
+  let capture = $captures[$&case]
+  if capture gt 0
+    set capture_figure = $capture_figures[$&case]
+    let capture_time = 5e-6 + capture
+    let later = time ge capture_time
+    let after = length(time) - mean(later) * length(later)
+    let before = after - 1
+    let share = (capture_time - time[before]) / (time[after] - time[before])
+    let level = v(vref)[before] + share * (v(vref)[after] - v(vref)[before])
+    let errors[index] = 1e3 * abs(level - $final)
+    let shown = errors[index]
+    echo "$capture_figure = $&shown"
+  end
   let case = case + 1
 end
 
@@ -113,5 +137,9 @@ if vecmax(missed[1,6]) gt 0
 else
   echo "vref_settle_step_us = $&vref_settle_step_us"
 end
+
+* WORST CAPTURE ERROR
+let vref_capture_mv = vecmax(errors)
+echo "vref_capture_mv = $&vref_capture_mv"
 .endc
 .end
