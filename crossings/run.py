@@ -15,7 +15,7 @@ CROSSINGS = {
 }
 BENCHES = {
     "irotrip_bias": "bias_dc",
-    "irotrip_por": "por_dc",
+    "irotrip_por": "por_levels",
     "irotrip_divider": "divider_dc",
     "irotrip_vref": "vref_dc",
     "irotrip_comparator": "comparator_tran",
@@ -35,12 +35,12 @@ def run(bench, cores):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--cores", type=int, default=4)
+    parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--out", default="doc/crossings.rst")
     args = parser.parse_args()
 
     text = ["Corner crossings", "================", "",
-            "Written by ``make crossings`` (crossings/run.py) from schematic and extracted-divider simulations, "
+            "Written by ``make crossings`` (crossings/run.py) from simulations of the schematic cells with the divider and the comparator extracted, "
             f"{datetime.date.today().isoformat()}. Each block's shortest bench runs at the crossings below, and every "
             "row of its block is printed as signoff judged it there, missed rows too. The specification's own corners "
             "are not repeated here.", ""]

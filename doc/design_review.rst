@@ -138,3 +138,123 @@ Second review
      - The pulse is removed. From the mux's return to the divider until CAL_DONE rises the hysteresis is
        forced on regardless of the comparator's output.
      - ``parked_reset`` at 1.63 V; ``hysteresis``.
+
+After the first whole circuit
+-----------------------------
+
+The landed circuit was run on cases that no bench held, and eight faults were found. The fixes are in
+the circuits, the logic and the benches below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - After calibration, with VCAL removed and the clock stopped, a 200 us dip to 1.2 V at ss_cold
+       (1.1 V at tt, 1.0 V at ff_hot) cleared CAL_DONE and TRIM, because bias_ok was the logic's
+       power-on reset, and RST_N stayed low for good.
+     - high
+     - A power-on clear cell, ``irotrip_por``, clears the held code and CAL_DONE alone. Its output falls
+       at 0.62 to 0.68 V and rises at 0.71 to 0.79 V. bias_ok and EN act on the search only.
+     - ``brownout_*`` rows (dips to 1.2, 1.0 and 0.9 V keep the code and release RST_N, a dip to 0.3 V
+       clears both, every corner); ``por_*`` block rows; the logic testbench's brown-out cases and the
+       ``logic_*_kept`` and ``logic_*_cleared`` rows.
+   * - F2
+     - At ss_cold half of 8 mismatch samples never finished calibrating at 100 kHz, and the nominal
+       sample failed at 120 kHz, because the reference settled over about 80 us and the search kept
+       wrong bits.
+     - high
+     - The logic pre-settles the reference at code 16 for two cycles after the code-0 supply check, so
+       the search takes 39 cycles. The divider was cut to leave the reference more current, and the
+       reference's natives were shortened behind a native cascode that holds their drains, which took
+       its settling at ss_cold from 69 to 46 us. The reference's own settling rows stay missed (see G1).
+     - ``search_cycles_clock`` and ``function_clock`` at 80 and 120 kHz, every corner;
+       ``search_cycles_mismatch`` and ``function_mismatch``, 8 samples at ss_cold and 120 kHz;
+       ``vref_settle``, ``vref_settle_step`` and ``vref_capture``.
+   * - F3
+     - With 20 ns clock edges the kit-cell logic at transistor level never raised CAL_DONE.
+     - high
+     - Not fixed yet. The cause found so far is in the failure notes: ngspice crosses the buffered
+       clock edge in one long step and flops change state on the falling edge. The flow's clock tree
+       comes with the logic's flow.
+     - Open in ``signoff/pending``.
+   * - F4
+     - The monitor drew 1447 nA at ff_hot, 1255 nA of it in the divider.
+     - high
+     - The divider's units were cut to 135 nA at ff_hot, with the tap held by their own balanced gate
+       capacitance.
+     - ``idle_current_hot`` (idle bench at ff_hot, at most 500 nA); ``divider_current``;
+       ``divider_return`` and ``divider_settle``.
+   * - F5
+     - The logic derived an asynchronous reset from cal_done, which that reset cleared.
+     - medium
+     - Asynchronous clears come from the por_n and EN pins only. Synthesis fails the build when a flop
+       output reaches an asynchronous reset or set pin.
+     - ``make netlist`` (scripts/synth_ctrl.tcl); ``logic_bench``.
+   * - F6
+     - A width trim's step grows with temperature, so a range at 0 C and a step bound at 70 C could not
+       both hold.
+     - low
+     - Range and steps of 0.5 to 2.5 mV are judged at 27 C, steps at 0 and 70 C against 4 mV, and the
+       cover at each corner's own temperature.
+     - ``vref_range_*``, ``vref_step_*``, ``vref_cover_*``; ``trip_fall``.
+   * - F7
+     - A 5 us glitch to 1.50 V did not assert reset at ss_cold.
+     - note
+     - None needed. The datasheet gives the shortest glitch that asserts reset against its depth.
+     - Not built yet (the datasheet is listed in ``signoff/pending``).
+   * - F8
+     - RST_N chattered at the trips, four pulses within 4 us at the falling trip at tt, and the
+       measurement took the first edge.
+     - high
+     - The comparator's second stage is regenerative and its hysteresis is switched in the mirror
+       load, away from the inputs. The monitor and trip benches count every RST_N edge and give no trip
+       unless it is one.
+     - ``reset_edges_rise``, ``reset_edges_fall``, ``reset_edges_early``, ``reset_edges_clock``,
+       ``reset_edges_*_mismatch``, ``trip_edges``; ``comparator_*_edges_*`` and ``comparator_kick_*``;
+       ``tests/test_monitor.py`` and ``tests/test_trip.py`` with chattering records.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At ss_cold and 120 kHz the capture comes 25 us after a code change, and the reference's
+       settling and the comparator's decision on one step of overdrive did not fit in series.
+     - high
+     - The comparator's tail is raised from three to eleven bias units while calibrating, with a row on
+       the offset shift between the two currents. The reference's settling is bounded by its current at
+       ss_cold, which the 500 nA at ff_hot fixes, and its block rows stay missed with three recorded
+       attempts.
+     - ``comparator_resolution``, ``comparator_offset_shift``; ``vref_settle``, ``vref_settle_step``;
+       the monitor rows at 120 kHz.
+   * - G2
+     - A mid-scale supply check would never pass at ss and 1.70 V for a part that needs a low code.
+     - high
+     - The supply check stays at code 0 with hysteresis off, and the pre-settle at code 16 follows it.
+     - ``search_cycles_mismatch`` and ``function_mismatch``; ``parked_reset``; the logic testbench.
+   * - G3
+     - A divider cut for the hot current has a time constant of tens of microseconds at ss_cold.
+     - medium
+     - The tap is judged where it matters: within 1 mV 10 us after the supply step, and 25 us after the
+       mux returns it from VCAL.
+     - ``divider_settle``, ``divider_return``; ``reset_delay``.
+   * - G4
+     - With steps bounded only in size, a code held far from mid scale drifted 31 mV at the supply.
+     - medium
+     - Every code's drift from its 27 C value, less the mid code's, is bounded at 0 and 70 C. Wide fixed
+       and narrow switched bottom units keep the trim's share nearly constant over temperature.
+     - ``vref_trim_drift``; ``trip_fall`` at 0 and 70 C with mismatch.

@@ -253,6 +253,28 @@ Comparator five times slower on its extraction
   out1, the first stage's high-impedance output, carried 54 fF of wiring against the schematic's 2 fF
   estimate (tail 149 fF, dio 104 fF). One step of 0.45 mV then took 45 to 57 us to resolve instead of
   9 to 11 us, and a search at ss and 27 C with one mismatch sample repeated forever on a verify read.
+  The comparator is now drawn in channels: neighbouring rows face each other across met2 buses that
+  span only their own pins, a net that reaches two channels gets one met3 lane where it lengthens
+  the buses least, and no lane runs over the input pair or beside out1. Extracted, out1 carries
+  4.7 fF, tail 102 fF, dio 38 fF and inm 3.2 fF, and one 0.45 mV step resolves in 12.3, 14.7 and
+  9.8 us at tt, ss_cold and ff_hot (comparator_tran, extracted).
+
+Long stage_n bus in the second comparator drawing
+  The lane of stage_n was placed at the median of its pins, out among the logic rows, and its bus ran
+  57 um beside drain_m and tail (2.2 and 2.0 fF of coupling), so the falling decision took 16.9 us at
+  ss_cold. Lanes now go where they lengthen the buses least, and the logic rows sit under the
+  devices they drive.
+
+Contacts down the whole strip coupled drains to gates
+  Metal down the full length of each source and drain strip put 1.5 fF between inm and drain_m, and
+  strip contacts stacked at the 0.34 um licon pitch broke the 0.19 um mcon spacing. Each strip now has
+  one contact at its end.
+
+Hysteresis balance lost when the switch and its dummy shared a diffusion
+  Merging them, with the taps 0.2 um closer, cut out1 to 4.1 fF but gave three good edges on the
+  falling crossing at tt and an offset shift of 0.57 mV between the two tail currents. The charge of
+  the hysteresis switch onto out1 is balanced by its dummy only when both are drawn alike, so the
+  separate islands were restored.
 
 Idle bench took 6.6 minutes at ff_hot
   137 s of it is the expansion of the kit-cell netlist, and each clock cycle of the kit cells at

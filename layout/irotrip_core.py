@@ -182,149 +182,363 @@ def mim(canvas, left, bottom, side):
     return (left - 0.14, bottom - 0.14, left + side + 0.14, bottom + side + 0.14)
 
 
-# ISLANDS, ROWS AND LANES
-# A general placement for a cell of many small devices. Each island is one diffusion with its fingers' gate
-# nets and its strips' source and drain nets. Islands of one kind and body share a row, which has a tap strip
-# below, one met2 bus per source or drain net below the diffusion and one per gate net above it. Every bus
-# runs left to its net's met3 lane, and the lanes join the rows.
-BUS_PITCH = 0.7
+# ISLANDS, ROWS AND CHANNELS
+# A placement for a cell of many small devices. Each island is one diffusion with its fingers' gate nets and
+# its strips' source and drain nets. An island sits in a row, which has its strips on one side and its gates
+# on the other, and neighbouring rows face each other across a channel of met2 buses, so a net that joins two
+# facing rows stays in the channel between them. A net that reaches more than one channel climbs on met3
+# next to its own devices.
+TRACK_PITCH = 0.7
+BUS_WIDTH = 0.3
 LANE_PITCH = 0.9
-GATE_METAL = 0.26
-STRIP_METAL = 0.26
+LANE_WIDTH = 0.4
+RISER = 0.26
+TAP_NEAR, TAP_FAR = 0.5, 0.92  # tap strip, measured from the diffusion's edge on the strip side
+STRIP_SIDE = TAP_FAR + 0.18
+GATE_SIDE = 0.68  # beyond the widest diffusion: bar, contact pad and well margin
+SEGMENT_GAP = 2.5  # between islands of two wells in one row
+BUS_GAP = 0.4
 
 
 class Island:
-    def __init__(self, kind, width, length, gates, strips, low_threshold=False):
+    def __init__(self, kind, width, length, gates, strips, low_threshold=False, gap=0.5, at=None):
         if len(strips) != len(gates) + 1:
             raise ValueError("an island has one more strip than gates")
         self.kind, self.width, self.length = kind, width, length
         self.low_threshold = low_threshold
         self.gates, self.strips = list(gates), list(strips)
         self.pitch = SD + length
+        self.gap = gap  # free space before the island
+        self.at = at  # left edge wanted, when it lines up with a device in another row
+        self.x = None
 
     @property
     def span(self):
         return len(self.gates) * self.pitch + SD
 
+    def strip_x(self, index):
+        return self.x + index * self.pitch + SD / 2
 
-def device_island(device, fingers=1):
-    """An island of one schematic device, split into equal fingers with sources on both ends when even."""
-    source, drain = device["s"], device["d"]
-    strips = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
-    return Island(device["kind"], device["w"] / fingers, device["l"], [device["g"]] * fingers, strips, device["lvt"])
+    def gate_left(self, index):
+        return self.x + SD + index * self.pitch
+
+    def runs(self):
+        """Neighbouring fingers on one gate net, as (net, first, last): each run has one poly bar and one contact."""
+        runs = []
+        for index, net in enumerate(self.gates):
+            if runs and runs[-1][0] == net and runs[-1][2] == index - 1:
+                runs[-1][2] = index
+            else:
+                runs.append([net, index, index])
+        return [tuple(run) for run in runs]
+
+    def contact_x(self, first, last):
+        """The centre of the run's middle gate (left of centre for an even run), never over a strip between gates."""
+        return self.gate_left((first + last) // 2) + self.length / 2
+
+
+def device_island(device, gap=0.5, at=None):
+    """An island of one schematic device as a single finger."""
+    return Island(device["kind"], device["w"], device["l"], [device["g"]], [device["s"], device["d"]], device["lvt"],
+                  gap=gap, at=at)
 
 
 class Rows:
-    def __init__(self, canvas, left):
+    """Rows listed from the top of the cell down; `gates_up` turns a row's gates toward the row above."""
+
+    def __init__(self, canvas):
         self.canvas = canvas
-        self.left = left  # islands start here; lanes lie left of it
-        self.y = 0.0
-        self.connections = {}  # net: [(y, layer, x)] where a wire reaches the lanes
-        self.wells = []
-        self._bus_x = {}
+        self.rows = []
 
-    def add(self, kind, body, islands, gap=1.0):
-        canvas = self.canvas
-        strip_nets = list(dict.fromkeys(net for island in islands for net in island.strips))
-        gate_nets = list(dict.fromkeys(net for island in islands for net in island.gates))
-        tap_y = self.y + 0.5
-        bottom = tap_y + 0.42 + 0.6 + len(strip_nets) * BUS_PITCH
-        top = bottom + max(island.width for island in islands)
-
-        # Islands
-        x = self.left
-        right = x
-        for island in islands:
-            self._island(island, x, bottom, top, strip_nets, gate_nets)
-            right = x + island.span
-            x = right + gap
-
-        # Tap strip on the row's body net, as one more wire to the lanes
-        tap = tap_strip(canvas, "n" if kind == "p" else "p", self.left, tap_y, right)
-        self._reach(body, (tap[1] + tap[3]) / 2, "met1", self.left)
-        for index, net in enumerate(strip_nets):
-            y = bottom - 0.6 - index * BUS_PITCH
-            xs = self._bus_x.get(("s", net), [])
-            canvas.box("met2", self.left, y - 0.2, max(xs) + 0.16, y + 0.2)
-            self._reach(net, y, "met2", self.left)
-        gate_top = top + 0.25 + 0.33 + 0.6 + 0.2
-        for index, net in enumerate(gate_nets):
-            y = gate_top + 0.6 + index * BUS_PITCH
-            xs = self._bus_x.get(("g", net), [])
-            canvas.box("met2", self.left, y - 0.2, max(xs) + 0.16, y + 0.2)
-            self._reach(net, y, "met2", self.left)
-        row_top = gate_top + 0.6 + (len(gate_nets) - 1) * BUS_PITCH + 0.2
-        if kind == "p":
-            self.wells.append((body, self.canvas.box("nwell", self.left - 0.4, self.y, right + 0.4, row_top + 0.6)))
-            self.y = row_top + 0.6 + 1.4
-        else:
-            self.y = row_top + 1.0
-        self._bus_x = {}
-        return bottom, top
-
-    def _island(self, island, x, bottom, row_top, strip_nets, gate_nets):
-        canvas = self.canvas
-        top = bottom + island.width
-        right = x + island.span
-        canvas.box("diff", x, bottom, right, top)
-        implant = "psdm" if island.kind == "p" else "nsdm"
-        canvas.box(implant, x - IMPLANT_ENCLOSURE, bottom - IMPLANT_ENCLOSURE, right + IMPLANT_ENCLOSURE, top + IMPLANT_ENCLOSURE)
-        if island.low_threshold:
-            canvas.box("lvtn", x - 0.18, bottom - 0.18, right + 0.18, top + 0.18)
-        pads = []
-        for index, net in enumerate(island.gates):
-            gate_left = x + SD + index * island.pitch
-            centre = gate_left + island.length / 2
-            level = 1 if island.length < 0.27 and index % 2 else 0
-            pad_bottom = top + 0.25 + level * 0.6
-            pad_width = max(island.length, 0.27)
-            canvas.box("poly", gate_left, bottom - ENDCAP, gate_left + island.length, pad_bottom)
-            canvas.box("poly", centre - pad_width / 2, pad_bottom, centre + pad_width / 2, pad_bottom + 0.33)
-            canvas.box("licon", centre - CONTACT / 2, pad_bottom + 0.08, centre + CONTACT / 2, pad_bottom + 0.25)
-            canvas.box("li", centre - 0.165, pad_bottom, centre + 0.165, pad_bottom + 0.33)
-            canvas.box("mcon", centre - CONTACT / 2, pad_bottom + 0.08, centre + CONTACT / 2, pad_bottom + 0.25)
-            pads.append((centre, pad_bottom))
-            bus_y = row_top + 0.25 + 0.33 + 0.6 + 0.2 + 0.6 + gate_nets.index(net) * BUS_PITCH
-            canvas.box("met1", centre - GATE_METAL / 2, pad_bottom + 0.02, centre + GATE_METAL / 2, bus_y + 0.16)
-            canvas.via1(centre, bus_y)
-            self._bus_x.setdefault(("g", net), []).append(centre)
-        low = min(pad[1] for pad in pads) + 0.08 - 0.1
-        high = max(pad[1] for pad in pads) + 0.25 + 0.1
-        canvas.box("npc", x + SD - 0.1, low, right - SD + 0.1, high)
-        for index, net in enumerate(island.strips):
-            strip_left = x + index * island.pitch
-            centre = strip_left + SD / 2
-            canvas.cuts("licon", CONTACT, LICON_PITCH, strip_left, bottom, strip_left + SD, top, 0.06, 0.06)
-            canvas.box("li", centre - 0.115, bottom - 0.02, centre + 0.115, top + 0.02)
-            canvas.cuts("mcon", CONTACT, MCON_PITCH, strip_left, bottom, strip_left + SD, top, 0.06, 0.06)
-            bus_y = bottom - 0.6 - strip_nets.index(net) * BUS_PITCH
-            canvas.box("met1", centre - STRIP_METAL / 2, bus_y - 0.16, centre + STRIP_METAL / 2, top + 0.03)
-            canvas.via1(centre, bus_y)
-            self._bus_x.setdefault(("s", net), []).append(centre)
-
-    def _reach(self, net, y, layer, x):
-        self.connections.setdefault(net, []).append((y, layer, x))
-
-    def lanes(self, order, ports):
-        """Draws a met3 lane for every net left of the rows, with vias where each wire arrives; labels the ports."""
-        canvas = self.canvas
-        nets = list(dict.fromkeys(list(order) + list(self.connections)))
-        positions = {net: self.left - 1.0 - index * LANE_PITCH for index, net in enumerate(nets)}
-        for net, reaches in self.connections.items():
-            lane = positions[net]
-            ys = [y for y, _layer, _x in reaches]
-            canvas.box("met3", lane - 0.2, min(ys) - 0.3, lane + 0.2, max(ys) + 0.3)
-            for y, layer, x in reaches:
-                if layer == "met1":
-                    canvas.via1(x + 0.3, y)
-                    canvas.box("met2", lane - 0.2, y - 0.2, x + 0.5, y + 0.2)
+    def add(self, kind, segments, gates_up, x=0.0):
+        """segments: (body, islands) in order from the left, each body in its own tap strip and, for pMOS, its own well."""
+        placed = []
+        cursor = None
+        for body, islands in segments:
+            for number, island in enumerate(islands):
+                if cursor is None:
+                    left = x
+                elif number == 0:
+                    left = cursor + SEGMENT_GAP
                 else:
-                    canvas.box("met2", lane - 0.2, y - 0.2, x + 0.2, y + 0.2)
-                canvas.via2(lane, y)
-            if net in ports:
+                    left = cursor + island.gap
+                if island.at is not None:
+                    if island.at < left - 1e-6:
+                        raise SystemExit(f"an island wanted at x = {island.at:.3f} um cannot start before {left:.3f} um")
+                    left = island.at
+                island.x = snap(left)
+                cursor = island.x + island.span
+            placed.append((body, islands))
+        row = {"kind": kind, "segments": placed, "gates_up": gates_up,
+               "width": max(island.width for _body, islands in placed for island in islands)}
+        self.rows.append(row)
+        return row
+
+    # GEOMETRY
+    def _pins(self):
+        """Every wire end in every channel: (channel, net, x, row index, starting y of the riser in row units, side)."""
+        pins = []
+        for number, row in enumerate(self.rows):
+            strip_channel = number + 1 if row["gates_up"] else number
+            gate_channel = number if row["gates_up"] else number + 1
+            for body, islands in row["segments"]:
+                left = islands[0].x
+                pins.append((strip_channel, body, left - 0.3, number, -(TAP_NEAR + TAP_FAR) / 2 - 0.145, "tap"))
+                for island in islands:
+                    for index, net in enumerate(island.strips):
+                        pins.append((strip_channel, net, island.strip_x(index), number, strip_reach(island.width) + 0.03,
+                                     "strip"))
+                    for net, first, last in island.runs():
+                        pins.append((gate_channel, net, island.contact_x(first, last), number, island.width + 0.27, "gate"))
+        return pins
+
+    def draw(self, ports, order=(), lane_at=None, keep_clear=None):
+        """keep_clear: net to an x range in which no other net's lane may run."""
+        canvas = self.canvas
+        lane_at = lane_at or {}
+        keep_clear = keep_clear or {}
+        pins = self._pins()
+        channels = len(self.rows) + 1
+
+        # Lanes for nets in more than one channel, in the order given, each as near its own pins as it can be
+        reach = {}
+        for channel, net, x, *_rest in pins:
+            reach.setdefault(net, {}).setdefault(channel, []).append(x)
+        lanes = {}
+        laned = [net for net in dict.fromkeys(list(order) + sorted(reach)) if net in reach and len(reach[net]) > 1]
+        for net in laned:
+            low, high = min(reach[net]), max(reach[net])
+            # The lane goes where it lengthens the buses least
+            ranges = [(min(found), max(found)) for found in reach[net].values()]
+            xs = sorted(x for found in reach[net].values() for x in found)
+
+            def extension(x):
+                return sum(max(0.0, left - x, x - right) for left, right in ranges) + abs(x - xs[len(xs) // 2]) * 1e-3
+
+            target = lane_at.get(net, min([x for pair in ranges for x in pair], key=extension))
+            for step in range(4000):
+                x = snap(target + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1))
+                if all(abs(x - other) >= LANE_PITCH or high < first or low > last
+                       for other, first, last in lanes.values()) \
+                        and all(owner == net or not left - LANE_PITCH / 2 < x < right + LANE_PITCH / 2
+                                for owner, (left, right) in keep_clear.items()):
+                    break
+            else:
+                raise SystemExit(f"no room for the lane of {net}")
+            lanes[net] = (x, low, high)
+
+        # Tracks: nets from the row above nearest it, nets of both rows in the middle, nets from below last
+        tracks = {}  # (channel, net): track number from the channel's top
+        spans = {}
+        counts = []
+        for channel in range(channels):
+            nets = {}
+            for found, net, x, number, _start, _kind in pins:
+                if found == channel:
+                    entry = nets.setdefault(net, {"xs": [], "sides": set()})
+                    entry["xs"].append(x)
+                    entry["sides"].add("above" if number < channel else "below")
+            for net, entry in nets.items():
+                xs = entry["xs"] + ([lanes[net][0]] if net in lanes else [])
+                spans[(channel, net)] = (min(xs) - 0.2, max(xs) + 0.2)
+            # A net from above must lie higher than a net from below wherever their risers share a column, so the
+            # nets are packed in that order, each on the first track below those it must clear.
+            above = {net: [x for found, other, x, number, _s, _k in pins if found == channel and other == net and number < channel]
+                     for net in nets}
+            below = {net: [x for found, other, x, number, _s, _k in pins if found == channel and other == net and number >= channel]
+                     for net in nets}
+            higher = {net: {upper for upper in nets if upper != net and any(abs(x - other) < 0.43 for x in above[upper]
+                                                                            for other in below[net])} for net in nets}
+            ends, placed = [], {}
+            waiting = sorted(nets, key=lambda net: (len(below[net]) - len(above[net]), spans[(channel, net)][0]))
+            while waiting:
+                net = next((net for net in waiting if higher[net] <= set(placed)), None)
+                if net is None:
+                    raise SystemExit(f"the nets {sorted(waiting)} cross each other in channel {channel}")
+                waiting.remove(net)
+                left, right = spans[(channel, net)]
+                lowest = max((placed[upper] + 1 for upper in higher[net]), default=0)
+                free = [track for track in range(lowest, len(ends)) if all(end + BUS_GAP <= left or begin >= right + BUS_GAP
+                                                                           for begin, end in ends[track])]
+                if len(below[net]) > len(above[net]):
+                    track = free[-1] if free and free[-1] == len(ends) - 1 else len(ends)
+                else:
+                    track = free[0] if free else len(ends)
+                if track == len(ends):
+                    ends.append([])
+                ends[track].append((left, right))
+                placed[net] = track
+                tracks[(channel, net)] = track
+            used = len(ends)
+            counts.append(used)
+
+        # Rows and channels from the top down
+        tops, baselines = [], []
+        y = 0.0
+        for number in range(channels):
+            height = counts[number] * TRACK_PITCH
+            if 0 < number < len(self.rows):
+                both_wells = self.rows[number - 1]["kind"] == "p" and self.rows[number]["kind"] == "p"
+                height = max(height, 1.3 if both_wells else 0.4)
+            tops.append(y)
+            y -= height
+            if number < len(self.rows):
+                row = self.rows[number]
+                above = row["width"] + GATE_SIDE if row["gates_up"] else STRIP_SIDE
+                below = STRIP_SIDE if row["gates_up"] else row["width"] + GATE_SIDE
+                baselines.append(y - above if row["gates_up"] else y - STRIP_SIDE)
+                y -= above + below
+        track_y = {key: tops[key[0]] - TRACK_PITCH / 2 - track * TRACK_PITCH for key, track in tracks.items()}
+
+        def world(number, u):
+            row = self.rows[number]
+            return baselines[number] + u if row["gates_up"] else baselines[number] - u
+
+        self._check(pins, track_y, world)
+
+        # Devices, taps and wells
+        for number, row in enumerate(self.rows):
+            for body, islands in row["segments"]:
+                self._segment(row, number, body, islands, world, track_y)
+
+        # Buses, lanes and ports
+        for (channel, net), (left, right) in spans.items():
+            y = track_y[(channel, net)]
+            canvas.box("met2", left, y - BUS_WIDTH / 2, right, y + BUS_WIDTH / 2)
+
+            # One via for risers of one net closer than a via pitch, with their pads joined
+            xs = sorted(x for found, other, x, *_rest in pins if found == channel and other == net)
+            last = None
+            for x in xs:
+                if last is not None and x - last < 0.5:
+                    canvas.box("met1", last - 0.16, y - 0.16, x + 0.16, y + 0.16)
+                    canvas.box("met2", last - 0.16, y - 0.16, x + 0.16, y + 0.16)
+                    if x - last < VIA_PITCH + 0.01:
+                        continue
+                canvas.via1(x, y)
+                last = x
+
+            # Pads stand out of the bus, so neighbouring pads are joined to leave no notch between them
+            pads = sorted(xs + ([lanes[net][0]] if net in lanes else []))
+            for left_pad, right_pad in zip(pads, pads[1:]):
+                if right_pad - left_pad < 0.7:
+                    canvas.box("met2", left_pad - 0.16, y - 0.185, right_pad + 0.16, y + 0.185)
+        for net, (x, low, high) in lanes.items():
+            ys = [track_y[(channel, net)] for channel in reach[net]]
+            canvas.box("met3", x - LANE_WIDTH / 2, min(ys) - 0.2, x + LANE_WIDTH / 2, max(ys) + 0.2)
+            for y in ys:
+                canvas.via2(x, y)
+        for net in ports:
+            if net in lanes:
+                x = lanes[net][0]
+                ys = [track_y[(channel, net)] for channel in reach[net]]
                 middle = (min(ys) + max(ys)) / 2
-                canvas.label("met3", net, lane, middle, (lane - 0.2, middle - 0.3, lane + 0.2, middle + 0.3))
-        return positions
+                canvas.label("met3", net, x, middle, (x - 0.2, middle - 0.3, x + 0.2, middle + 0.3))
+            else:
+                (channel, xs), = reach[net].items()
+                left, right = spans[(channel, net)]
+                y = track_y[(channel, net)]
+                middle = (left + right) / 2
+                canvas.label("met2", net, middle, y, (middle - 0.15, y - BUS_WIDTH / 2, middle + 0.15, y + BUS_WIDTH / 2))
+        edges = []
+        for number, row in enumerate(self.rows):
+            up = row["width"] + GATE_SIDE if row["gates_up"] else STRIP_SIDE
+            down = STRIP_SIDE if row["gates_up"] else row["width"] + GATE_SIDE
+            edges.append((baselines[number] + (up if row["gates_up"] else STRIP_SIDE),
+                          baselines[number] - (STRIP_SIDE if row["gates_up"] else down)))
+        return {"lanes": lanes, "tracks": track_y, "spans": spans, "edges": edges}
+
+    def _check(self, pins, track_y, world):
+        """Two risers of different nets that would touch: a riser runs from its row to its track, with a via pad there."""
+        by_channel = {}
+        for channel, net, x, number, start, _kind in pins:
+            y = track_y[(channel, net)]
+            begin = world(number, start)
+            by_channel.setdefault(channel, []).append((net, x, min(y, begin) - 0.16, max(y, begin) + 0.16))
+        for channel, risers in by_channel.items():
+            risers.sort(key=lambda riser: riser[1])
+            for index, (net, x, low, high) in enumerate(risers):
+                for other, other_x, other_low, other_high in risers[index + 1:]:
+                    if other_x - x >= 0.43:
+                        break
+                    if other != net and low < other_high + 0.14 and other_low < high + 0.14:
+                        raise SystemExit(f"risers of {net} and {other} meet at x = {x:.3f} um in channel {channel}")
+
+    def _segment(self, row, number, body, islands, world, track_y):
+        canvas = self.canvas
+        gates_up = row["gates_up"]
+        strip_channel = number + 1 if gates_up else number
+        gate_channel = number if gates_up else number + 1
+
+        def box(layer, left, u_low, right, u_high):
+            return canvas.box(layer, left, world(number, u_low), right, world(number, u_high))
+
+        def riser(x, u, channel, net, width=RISER):
+            canvas.box("met1", x - width / 2, world(number, u), x + width / 2, track_y[(channel, net)])
+
+        left, right = islands[0].x, islands[-1].x + islands[-1].span
+        widest = max(island.width for island in islands)
+        implant = "psdm" if row["kind"] == "p" else "nsdm"
+        box(implant, left - IMPLANT_ENCLOSURE, -IMPLANT_ENCLOSURE, right + IMPLANT_ENCLOSURE, widest + IMPLANT_ENCLOSURE)
+
+        # Tap strip on the body net, contacted to met1 once at its left end, where no strip crosses it
+        tap_left = left - 0.6
+        box("tap", tap_left, -TAP_FAR, right, -TAP_NEAR)
+        box("nsdm" if row["kind"] == "p" else "psdm", tap_left - IMPLANT_ENCLOSURE, -TAP_FAR - IMPLANT_ENCLOSURE,
+            right + IMPLANT_ENCLOSURE, -TAP_NEAR + IMPLANT_ENCLOSURE)
+        u_low, u_high = sorted((world(number, -TAP_FAR), world(number, -TAP_NEAR)))
+        canvas.cuts("licon", CONTACT, LICON_PITCH, tap_left, u_low, right, u_high, 0.12, 0.06)
+        box("li", tap_left, -TAP_FAR, right, -TAP_NEAR)
+        middle = -(TAP_NEAR + TAP_FAR) / 2
+        contact = left - 0.3
+        box("mcon", contact - CONTACT / 2, middle - CONTACT / 2, contact + CONTACT / 2, middle + CONTACT / 2)
+        box("met1", contact - RISER / 2, middle + 0.145, contact + RISER / 2, middle - 0.145)
+        riser(contact, middle + 0.145, strip_channel, body)
+        if row["kind"] == "p":
+            box("nwell", left - 0.9, -STRIP_SIDE, right + 0.3, widest + GATE_SIDE)
+
+        for island in islands:
+            self._island(island, box, riser, strip_channel, gate_channel)
+
+    def _island(self, island, box, riser, strip_channel, gate_channel):
+        width = island.width
+        x, right = island.x, island.x + island.span
+        box("diff", x, 0, right, width)
+        if island.low_threshold:
+            box("lvtn", x - 0.18, -0.18, right + 0.18, width + 0.18)
+
+        # Gates: one poly bar for each run of fingers on one net, contacted once at the run's centre
+        for net, first, last in island.runs():
+            for index in range(first, last + 1):
+                gate = island.gate_left(index)
+                box("poly", gate, -ENDCAP, gate + island.length, width + 0.13)
+            bar_left, bar_right = island.gate_left(first), island.gate_left(last) + island.length
+            box("poly", bar_left, width + 0.13, bar_right, width + 0.28)
+            centre = island.contact_x(first, last)
+            box("poly", centre - 0.135, width + 0.25, centre + 0.135, width + 0.58)
+            box("licon", centre - CONTACT / 2, width + 0.33, centre + CONTACT / 2, width + 0.50)
+            box("npc", centre - 0.185, width + 0.23, centre + 0.185, width + 0.60)
+            box("li", centre - 0.1, width + 0.25, centre + 0.1, width + 0.58)
+            box("mcon", centre - CONTACT / 2, width + 0.33, centre + CONTACT / 2, width + 0.50)
+            riser(centre, width + 0.27, gate_channel, net)
+
+        # Sources and drains
+        # Each strip is contacted only near its end on the strip side. The currents are nanoamperes, and metal
+        # down the whole strip would couple the drains and sources to the gates beside them.
+        reach = strip_reach(width)
+        for index, net in enumerate(island.strips):
+            strip_left = island.x + index * island.pitch
+            centre = strip_left + SD / 2
+            u = 0.06 if width >= 0.4 else (width - CONTACT) / 2
+            box("licon", centre - CONTACT / 2, u, centre + CONTACT / 2, u + CONTACT)
+            box("mcon", centre - CONTACT / 2, u, centre + CONTACT / 2, u + CONTACT)
+            box("li", centre - 0.115, -0.02, centre + 0.115, reach + 0.02)
+            riser(centre, reach + 0.03, strip_channel, net)
+
+
+def strip_reach(width):
+    """How far from its end on the strip side a strip's one contact reaches, with the li's enclosure."""
+    return ((width + CONTACT) / 2 if width < 0.4 else 0.06 + CONTACT) + 0.06
 
 
 # SCHEMATIC SIZES
@@ -477,9 +691,11 @@ def schematic_devices(path):
 
 
 # COMPARATOR
-# The input pair is one island in common-centroid ABBA order, two fingers a letter, with a dummy finger at
-# each end, and the mirror load one island of D D O O O O D D with dummies. Every other device is an island
-# of its own, in rows by kind and body.
+# The mirror lies alone in the bottom analog row as D O O D, with out1 on one strip at its centre and a dummy
+# finger at each end whose gate, source and drain are all dio. Every device on out1 is lined up over that
+# strip: the cascode in the tail row, and the clamp, the hysteresis switch and its dummy in the row between.
+# The input pair is A B B A, one finger a letter, between two dummy islands on the tail, and the bias sense's
+# replica sits straight above the inm contact, so inm is one short riser.
 COMPARATOR_PORTS = ["VDD", "VSS", "vbp", "inp", "inm", "cal_mode", "hyst_en", "hyst_force", "good"]
 
 
@@ -491,45 +707,86 @@ def draw_comparator(layout, schematic):
     devices = schematic_devices(schematic)
     by_name = {device["name"]: device for device in devices}
     canvas = Canvas(layout, "irotrip_comparator")
-    rows = Rows(canvas, left=0.0)
+    rows = Rows(canvas)
 
-    pair_a = [name for name in by_name if name.startswith("xpair_p")]
-    pair_b = [name for name in by_name if name.startswith("xpair_m")]
-    pair = by_name[pair_a[0]]
-    finger = total_width(devices, pair_a) / 4
-    if abs(total_width(devices, pair_b) / 4 - finger) > 1e-9:
-        raise SystemExit("the pair's two sides differ in width")
-    tail, drain_a, drain_b, gate_a, gate_b = pair["s"], pair["d"], by_name[pair_b[0]]["d"], pair["g"], by_name[pair_b[0]]["g"]
-    pair_island = Island("p", finger, pair["l"], [tail, gate_a, gate_a, gate_b, gate_b, gate_b, gate_b, gate_a, gate_a, tail],
-                         [tail, tail, drain_a, tail, drain_b, tail, drain_b, tail, drain_a, tail, tail])
+    def single(name, gap=0.5, at=None):
+        return device_island(by_name[name], gap=gap, at=at)
+
+    # MIRROR
     mirror_d, mirror_o = by_name["xload_dio"], by_name["xload_out"]
-    mirror_finger = mirror_d["w"] / 4
     if mirror_o["w"] != mirror_d["w"] or mirror_o["l"] != mirror_d["l"]:
         raise SystemExit("the mirror's two devices differ")
     ground, dio, out = mirror_d["s"], mirror_d["d"], mirror_o["d"]
-    gate = mirror_d["g"]
-    mirror_island = Island("n", mirror_finger, mirror_d["l"], [ground] + [gate] * 8 + [ground],
-                           [ground, ground, dio, ground, out, ground, out, ground, dio, ground, ground])
-    special = set(pair_a + pair_b + ["xload_dio", "xload_out"])
+    mirror = Island("n", mirror_d["w"] / 2, mirror_d["l"], [dio] * 6, [dio, dio, ground, out, ground, dio, dio])
+    mirror.x = 0.0
+    out_x = mirror.strip_x(3)
 
-    groups = {}
-    for device in devices:
-        if device["name"] not in special:
-            groups.setdefault((device["kind"], device["b"]), []).append(device_island(device))
-    groups.setdefault(("n", ground), []).insert(0, mirror_island)
-    groups.setdefault(("p", tail), []).insert(0, pair_island)
+    # INPUT PAIR
+    pair_a = [name for name in by_name if name.startswith("xpair_p")]
+    pair_b = [name for name in by_name if name.startswith("xpair_m")]
+    pair = by_name[pair_a[0]]
+    finger = total_width(devices, pair_a) / 2
+    if abs(total_width(devices, pair_b) / 2 - finger) > 1e-9:
+        raise SystemExit("the pair's two sides differ in width")
+    tail, drain_a, drain_b = pair["s"], pair["d"], by_name[pair_b[0]]["d"]
+    gate_a, gate_b = pair["g"], by_name[pair_b[0]]["g"]
+    pair_island = Island("p", finger, pair["l"], [gate_a, gate_b, gate_b, gate_a], [drain_a, tail, drain_b, tail, drain_a],
+                         gap=0.3)
 
-    # Rows: the nMOS first, then the pMOS wells, longest groups split to keep the cell near square.
-    for (kind, body), islands in sorted(groups.items(), key=lambda item: (item[0][0] == "p", item[0][1] != "VDD")):
-        row, used = [], 0.0
-        for island in islands:
-            if row and used + island.span > 40.0:
-                rows.add(kind, body, row)
-                row, used = [], 0.0
-            row.append(island)
-            used += island.span + 1.0
-        rows.add(kind, body, row)
-    rows.lanes(COMPARATOR_PORTS, COMPARATOR_PORTS)
+    def pair_dummy(gap):
+        return Island("p", finger, pair["l"], [tail], [tail, tail], gap=gap)
+
+    # TAIL ROW, with the p-side cascode's drain over out1's strip in the mirror
+    cascode = single("xcasc_p", gap=0.3)
+    tail_islands = [single("xshunt_m"), single("xcasc_m"), pair_dummy(0.5), pair_island, pair_dummy(0.3), cascode,
+                    single("xshunt_p")]
+    start = out_x - (cascode.pitch + SD / 2)
+    for island in reversed(tail_islands[:5]):
+        start -= island.span + tail_islands[tail_islands.index(island) + 1].gap
+    tail_islands[0].at = snap(start)
+    stage_sources = [single(name) for name in ("xstage_inv_p", "xlatch_sw", "xout_bsw", "xout_p", "xout_boost",
+                                               "xlatch_bsw", "xlatch_src", "xlatch_boost")]
+    pair_x = start + sum(island.span + island.gap for island in tail_islands[:3]) + pair_island.gap - tail_islands[0].gap
+    inm_x = pair_x + SD + pair_island.pitch + pair_island.length / 2
+    replica = by_name["xsense_rep"]
+
+    # ROWS, TOP DOWN
+    rows.add("p", [("VDD", [single(name) for name in ("xtail_a", "xtail_b", "xtail_c", "xboost_0")]),
+                   (replica["b"], [single("xsense_rep", at=snap(inm_x - SD - replica["l"] / 2))]),
+                   ("VDD", [single(name) for name in ("xsense_src", "xsense_bias", "xboost_1", "xboost_2", "xboost_3",
+                                                      "xboost_4", "xboost_5", "xboost_6", "xboost_7", "xboost_sw")])],
+             gates_up=False)
+    rows.add("p", [(tail, tail_islands), ("VDD", stage_sources)], gates_up=True)
+    switch = single("xhyst_sw", at=snap(out_x - 2.0))
+    rows.add("n", [(ground, [single(name) for name in ("xload_dio_h", "xload_out_h")] + [switch]
+                    + [single(name) for name in ("xhyst_dummy", "xclamp", "xout_n", "xdead_pull", "xstage_inv_n")])],
+             gates_up=False, x=out_x - 2.0 - 2 * (by_name["xload_out_h"]["l"] + 2 * SD + 0.5))
+    mirror.at = 0.0
+    rows.add("n", [(ground, [mirror])], gates_up=False)
+    # LOGIC, below the mirror and under the devices that it drives
+    logic = out_x - 10.0
+    rows.add("n", [(ground, [single(name) for name in ("xsense_dio_a", "xsense_dio_b", "xsense_sink", "xsense_leak",
+                                                       "xaoi_na", "xaoi_nb", "xaoi_nc", "xhyst_inv_n", "xdead_n",
+                                                       "xgood_n", "xen_inv_n", "xsel_na", "xsel_nb", "xsel_nc")])],
+             gates_up=True, x=logic - 12.0)
+    rows.add("p", [("VDD", [single(name) for name in ("xaoi_pa", "xaoi_pb", "xaoi_pc", "xhyst_inv_p", "xdead_p", "xgood_p",
+                                                      "xen_inv_p", "xsel_pa", "xsel_pb", "xsel_pc")])],
+             gates_up=False, x=logic)
+
+    placed = [island for row in rows.rows for _body, islands in row["segments"] for island in islands]
+    drawn = {"xload_dio", "xload_out", *pair_a, *pair_b}
+    names = [name for name in by_name if name not in drawn]
+    if len(placed) - 4 != len(names):
+        raise SystemExit(f"{len(names)} devices besides the pair and the mirror, {len(placed) - 4} islands drawn")
+    inm_span = (pair_x + SD + pair_island.pitch - 2.5, pair_x + SD + 2 * pair_island.pitch + pair_island.length + 2.5)
+    drawn_rows = rows.draw(COMPARATOR_PORTS, order=[out, "stage", gate_b, drain_b, dio, tail], lane_at={out: out_x},
+                           keep_clear={gate_b: inm_span, out: (out_x - 2.5, out_x + 3.5)})
+
+    # The tail well reaches up under the channel above it, so the inputs' wiring there couples to the tail,
+    # which follows them, and not to the substrate.
+    (_top, replica_bottom), (tail_top, _bottom) = drawn_rows["edges"][:2]
+    left, right = tail_islands[0].x - 0.9, tail_islands[-1].x + tail_islands[-1].span + 0.3
+    canvas.box("nwell", left, tail_top - 0.1, right, replica_bottom - 1.3)
     return canvas
 
 
