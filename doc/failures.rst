@@ -276,6 +276,18 @@ Hysteresis balance lost when the switch and its dummy shared a diffusion
   the hysteresis switch onto out1 is balanced by its dummy only when both are drawn alike, so the
   separate islands were restored.
 
+Reset released below the trip after a fast power-up at ss_cold
+  With the supply ramped to 1.58 or 1.63 V in 10 us and parked there, the whole monitor at ss_cold
+  raised CAL_DONE and released RST_N at 450 us (parked bench, whole sign-off run, divider and
+  comparator extracted). The mux returned the tap at 577 mV instead of 527 mV: the ramp leaves the tap
+  high through the balancing capacitors, and the divider's 0.07 nA at ss and 0 C does not pull it down
+  within the search. Not fixed yet.
+
+Kit-cell search kept code 20 at ss_cold
+  The logic_cells bench at ss_cold kept code 20 for scripted decisions of code 19 and never raised
+  CAL_DONE, like the earlier time-step failures of the kit cells. A maximum time step of 0.1 us gives
+  code 19 in 39 cycles in one run at ss_cold, so the bench now sets it.
+
 Idle bench took 6.6 minutes at ff_hot
   137 s of it is the expansion of the kit-cell netlist, and each clock cycle of the kit cells at
   transistor level costs about 6 s. The clock now stops after 48 cycles, 40 us after CAL_DONE, and the

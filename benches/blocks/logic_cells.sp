@@ -57,7 +57,7 @@ xbuf_cal_done cal_done 0 0 vdd vdd cal_done_a sky130_fd_sc_hd__buf_1
 
 .save v(en) v(cal_done_a) v(cal_mode_a) v(hyst_en_a) v(hyst_force_a)
 + v(trim0_a) v(trim1_a) v(trim2_a) v(trim3_a) v(trim4_a)
-.tran 1u 500u
+.tran 1u 500u 0 0.1u
 
 * SEARCH LENGTH AND KEPT CODE
 .meas tran enable_at when v(en)={0.5 * vdd} rise=1
