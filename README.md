@@ -53,18 +53,18 @@ applied only while the supply is reported low, raises the rising trip.
 
 ## Start-up sequence
 
-1. Below the bias's start-up level bias_ok is low, the logic is held in reset and CAL_DONE is low, so RST_N is low.
-2. At EN high (two synchroniser cycles) the logic holds code 0 with the mux on the divider for 4 cycles, and waits until two samples report the supply above the code-0 trip.
-3. The mux switches to VCAL with hysteresis off and the half-step element on. Each of the 5 bits takes 4 cycles, with the comparator captured 30 us after each code change.
+1. Below the power-on clear's level (0.62 to 0.68 V falling, 0.71 to 0.79 V rising) por_n is low and clears the held code, CAL_DONE and the search, so RST_N is low. Below the bias's start-up level bias_ok is low and holds the search.
+2. At EN high (two synchroniser cycles) the logic holds code 0 with the mux on the divider and hysteresis off for 4 cycles, and waits until two samples report the supply above the code-0 trip.
+3. The mux switches to VCAL with the half-step element on, and the reference is pre-set to mid code for two cycles, its largest step. Each of the 5 bits then takes 4 cycles, with the comparator captured 3 cycles (25 to 37.5 us over the clock range) after each code change.
 4. The kept code k is verified: code k-1 must read high and code min(k+2, 31) must read low. A search that ends at code 0 or 31, or fails this check, is repeated.
 5. The mux returns to the divider with the kept code and the hysteresis forced on. CAL_DONE rises only if the comparator then reports the supply above the rising trip.
-6. From then on RST_N follows the comparator and EN without a clock.
+6. From then on RST_N follows the comparator and EN without a clock. A brown-out that stays above the power-on clear's level keeps the code and CAL_DONE, and RST_N is released again once the supply is back above the rising trip.
 
-From EN to CAL_DONE this takes 37 cycles against the 40 allowed.
+From EN to CAL_DONE this takes 39 cycles against the 40 allowed, at every clock from 80 to 120 kHz.
 
 ## Results
 
-Every figure comes from the schematic (no layout is drawn yet), in ngspice 45 with the search logic in
+The table below is from an earlier run on the schematic, before the divider and comparator were drawn. The last whole run with both extracted (`.ci/run` on a clean clone, 2026-12-22) gave a falling trip of 1.6096 to 1.6239 V over 48 runs, hysteresis 26.4 to 31.2 mV, reset delay at most 9.4 us, 39 search cycles, 82.9 nA at tt and 405.6 nA at ff_hot, and ended in SIGNOFF FAIL on the parked and kit-cell rows now in `signoff/pending`; it took 3101 s on 8 cores. Figures are in ngspice 45 with the search logic in
 Icarus through d_cosim, except the monitor-mode current, which is taken with the synthesised logic as
 kit cells at transistor level. Mismatch rows use fixed seeds.
 
@@ -141,11 +141,14 @@ fault) took 421 s on 8 cores, about 52 core-minutes, so it fits the 120-minute l
 
 | Path | Contents |
 |---|---|
-| `cells/` | The six analog leaf cells, one SPICE subcircuit a file |
+| `cells/` | The seven analog leaf cells, one SPICE subcircuit a file |
 | `top/irotrip.spice` | The top level with the kit buffers at every crossing |
 | `rtl/irotrip_ctrl.sv` | The search logic |
 | `logic/` | The logic for ngspice: d_cosim, synthesised kit cells, or a held code |
+| `layout/irotrip_core.py` | The klayout.db script that draws the divider and the comparator (`make layout`, `make layout-png`) |
 | `benches/` | Whole-monitor benches, and block benches under `benches/blocks/` |
 | `measure/` | Measurement code for the benches, tested in `tests/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, design failures and plots |
+| `signoff/` | The sign-off configurations (whole monitor, drawn divider, drawn comparator), the block rows under `signoff/blocks/`, the locked limits and the pending list |
+| `crossings/` | Each block's shortest bench at the crossings of the ranges (`make crossings`, outside CI) |
+| `tests/` | pytest cases, the logic testbench and the planted faults under `tests/faults/` |
+| `doc/` | Design review, design failures, crossings and plots |
