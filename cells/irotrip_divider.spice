@@ -1,4 +1,4 @@
-.subckt irotrip_divider VDD VSS tap
+.subckt irotrip_divider VDD VSS tap mid
 
 * DIODE STACK
 * Each unit is w=400 l=1.75 in 16 fingers of 25 um, about 2.3 nA at tt and 135 nA at ff_hot for the

@@ -17,6 +17,7 @@ BENCHES = {
     "irotrip_bias": "bias_dc",
     "irotrip_por": "por_levels",
     "irotrip_divider": "divider_dc",
+    "irotrip_preset": "preset",
     "irotrip_vref": "vref_dc",
     "irotrip_comparator": "comparator_tran",
     "irotrip_mux": "mux_dc",

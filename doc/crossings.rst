@@ -11,7 +11,7 @@ Written by ``make crossings`` (crossings/run.py) from simulations of the schemat
 irotrip_bias, bench ``bias_dc``
 -------------------------------
 
-``signoff sim crossings/crossings.toml bias_dc --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/bias_dc -j 1`` exited with 1 (1 for a missed row or a failed run).
+``signoff sim crossings/crossings.toml bias_dc --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/bias_dc -j 4`` exited with 1 (1 for a missed row or a failed run).
 
 ::
 
@@ -29,7 +29,7 @@ irotrip_bias, bench ``bias_dc``
 irotrip_por, bench ``por_levels``
 ---------------------------------
 
-``signoff sim crossings/crossings.toml por_levels --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/por_levels -j 1`` exited with 0 (1 for a missed row or a failed run).
+``signoff sim crossings/crossings.toml por_levels --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/por_levels -j 4`` exited with 0 (1 for a missed row or a failed run).
 
 ::
 
@@ -48,26 +48,43 @@ irotrip_por, bench ``por_levels``
 irotrip_divider, bench ``divider_dc``
 -------------------------------------
 
-``signoff sim crossings/crossings.toml divider_dc --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/divider_dc -j 1`` exited with 0 (1 for a missed row or a failed run).
+``signoff sim crossings/crossings.toml divider_dc --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/divider_dc -j 4`` exited with 0 (1 for a missed row or a failed run).
 
 ::
 
-   divider_dc ss_cold_high_supply: tap_error_mv=-0.039065, current_na=1.0323
-   divider_dc ff_hot_low_supply: tap_error_mv=-0.005063, current_na=9.3577
-   divider_dc ss_low_passives: tap_error_mv=-0.52531, current_na=0.073122
-   divider_dc ff_high_passives: tap_error_mv=-0.00047272, current_na=135.62
-   divider_dc ss_cold_high_supply temp=70: tap_error_mv=-0.00075939, current_na=81.516
-   divider_dc ff_hot_low_supply temp=70: tap_error_mv=-0.005063, current_na=9.3577
-   divider_dc ss_low_passives temp=70: tap_error_mv=-0.004736, current_na=10.503
-   divider_dc ff_high_passives temp=70: tap_error_mv=-0.00047272, current_na=135.62
-   row divider_current, met on the schematic: 135.616 nA (at most 150) at ff_high_passives; 4 values from 0.073122 to 135.62
-   row divider_leakage, met on the schematic: -0.00506298 mV (at least -0.33, at most 0.33) at ff_hot_low_supply temp=70; 4 values from -0.005063 to -0.00047272
-   Not a sign-off. Schematic of sky130_fd_sc_hd__buf_1, irotrip_mux, sky130_fd_sc_hd__nand3_1; runs in build/crossings/divider_dc/spec
+   divider_dc ss_cold_high_supply: tap_error_mv=-0.045707, current_na=1.0321
+   divider_dc ff_hot_low_supply: tap_error_mv=-0.013799, current_na=9.3594
+   divider_dc ss_low_passives: tap_error_mv=-0.61581, current_na=0.072944
+   divider_dc ff_high_passives: tap_error_mv=-0.001193, current_na=135.62
+   divider_dc ss_cold_high_supply temp=70: tap_error_mv=-0.0012607, current_na=81.517
+   divider_dc ff_hot_low_supply temp=70: tap_error_mv=-0.013799, current_na=9.3594
+   divider_dc ss_low_passives temp=70: tap_error_mv=-0.0081169, current_na=10.504
+   divider_dc ff_high_passives temp=70: tap_error_mv=-0.001193, current_na=135.62
+   row divider_current, met on the schematic: 135.617 nA (at most 150) at ff_high_passives; 4 values from 0.072944 to 135.62
+   row divider_leakage, met on the schematic: -0.013799 mV (at least -0.33, at most 0.33) at ff_hot_low_supply temp=70; 4 values from -0.013799 to -0.001193
+   Not a sign-off. Schematic of sky130_fd_sc_hd__buf_1, irotrip_preset, irotrip_mux, sky130_fd_sc_hd__nand3_1; runs in build/crossings/divider_dc/spec
+
+irotrip_preset, bench ``preset``
+--------------------------------
+
+``signoff sim crossings/crossings.toml preset --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/preset -j 4`` exited with 0 (1 for a missed row or a failed run).
+
+::
+
+   preset ss_cold_high_supply: tap_held=0.6502, mid_held=1.3001, supply=1.95, preset_current=-1.5342e-07, tap_error_mv=0.2045, mid_error_mv=0.126, current_na=153.42, tap_before=0.65012, tap_after=0.64991, mid_before=1.3001, mid_after=1.2999, mid_release_mv=-0.144, release_mv=-0.2045
+   preset ff_hot_low_supply: tap_held=0.54002, mid_held=1.08, supply=1.62, preset_current=-1.7227e-07, tap_error_mv=0.0182, mid_error_mv=-0.045, current_na=172.27, tap_before=0.54002, tap_after=0.53999, mid_before=1.08, mid_after=1.08, mid_release_mv=0.033, release_mv=-0.0321
+   preset ss_low_passives: tap_held=0.56673, mid_held=1.1333, supply=1.7, preset_current=-1.808e-07, tap_error_mv=0.059033, mid_error_mv=-0.065333, current_na=180.8, tap_before=0.56671, tap_after=0.56651, mid_before=1.1333, mid_after=1.1331, mid_release_mv=-0.167, release_mv=-0.2032
+   preset ff_high_passives: tap_held=0.65001, mid_held=1.3, supply=1.95, preset_current=-1.5338e-07, tap_error_mv=0.0099, mid_error_mv=0.005, current_na=153.38, tap_before=0.65001, tap_after=0.65, mid_before=1.3, mid_after=1.3, mid_release_mv=-0.006, release_mv=-0.0109
+   row preset_tap, met on the schematic: 0.2045 mV (at least -1, at most 1) at ss_cold_high_supply; 4 values from 0.0099 to 0.2045
+   row preset_mid, met on the schematic: 0.126 mV (at least -2, at most 2) at ss_cold_high_supply; 4 values from -0.065333 to 0.126
+   row preset_release, met on the schematic: -0.2045 mV (at least -0.5, at most 0.5) at ss_cold_high_supply; 4 values from -0.2045 to -0.0109
+   row preset_current, met on the schematic: 180.803 nA (at most 300) at ss_low_passives; 4 values from 153.38 to 180.8
+   Not a sign-off. Schematic of sky130_fd_sc_hd__buf_1, irotrip_preset, irotrip_mux, sky130_fd_sc_hd__nand3_1; runs in build/crossings/preset/spec
 
 irotrip_vref, bench ``vref_dc``
 -------------------------------
 
-``signoff sim crossings/crossings.toml vref_dc --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/vref_dc -j 1`` exited with 1 (1 for a missed row or a failed run).
+``signoff sim crossings/crossings.toml vref_dc --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/vref_dc -j 4`` exited with 1 (1 for a missed row or a failed run).
 
 ::
 
@@ -106,7 +123,7 @@ irotrip_vref, bench ``vref_dc``
 irotrip_comparator, bench ``comparator_tran``
 ---------------------------------------------
 
-``signoff sim crossings/crossings.toml comparator_tran --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/comparator_tran -j 1`` exited with 1 (1 for a missed row or a failed run).
+``signoff sim crossings/crossings.toml comparator_tran --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/comparator_tran -j 4`` exited with 1 (1 for a missed row or a failed run).
 
 ::
 
@@ -121,7 +138,7 @@ irotrip_comparator, bench ``comparator_tran``
 irotrip_mux, bench ``mux_dc``
 -----------------------------
 
-``signoff sim crossings/crossings.toml mux_dc --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/mux_dc -j 1`` exited with 0 (1 for a missed row or a failed run).
+``signoff sim crossings/crossings.toml mux_dc --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/mux_dc -j 4`` exited with 0 (1 for a missed row or a failed run).
 
 ::
 
@@ -141,7 +158,7 @@ irotrip_mux, bench ``mux_dc``
 irotrip_reset, bench ``reset_levels``
 -------------------------------------
 
-``signoff sim crossings/crossings.toml reset_levels --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/reset_levels -j 1`` exited with 0 (1 for a missed row or a failed run).
+``signoff sim crossings/crossings.toml reset_levels --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/reset_levels -j 4`` exited with 0 (1 for a missed row or a failed run).
 
 ::
 
@@ -157,18 +174,18 @@ irotrip_reset, bench ``reset_levels``
 irotrip_logic (kit cells), bench ``logic_cells``
 ------------------------------------------------
 
-``signoff sim crossings/crossings.toml logic_cells --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/logic_cells -j 1`` exited with 1 (1 for a missed row or a failed run).
+``signoff sim crossings/crossings.toml logic_cells --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/logic_cells -j 4`` exited with 0 (1 for a missed row or a failed run).
 
 ::
 
-   logic_cells ss_cold_high_supply: enable_at=2.005e-05, done_at=0.000405, search_cycles=39, bit0=1.95, bit1=1.95, bit2=1.2215e-08, bit3=1.2225e-08, bit4=1.95, code=19, hyst_en_done=1.95, hyst_force_done=1.8418e-07, cal_mode_done=1.854e-07, kept0=1.95, kept1=1.95, kept2=2.1856e-08, kept3=2.1533e-08, kept4=1.95, code_kept=19, done_low_min=1.95, hyst_en_low_min=1.95, done_kept=1, cleared0=9.8828e-09, cleared1=9.8828e-09, cleared2=9.8833e-09, cleared3=9.8833e-09, cleared4=9.8828e-09, code_cleared=0, done_after_clear=3.4378e-07, done_cleared=1
-   logic_cells ff_hot_low_supply: enable_at=2.0063e-05, done_at=0.000405, search_cycles=39, bit0=1.62, bit1=1.62, bit2=2.7596e-08, bit3=2.8311e-08, bit4=1.62, code=19, hyst_en_done=1.62, hyst_force_done=1.2838e-07, cal_mode_done=1.3202e-07, kept0=1.62, kept1=1.62, kept2=2.8179e-08, kept3=2.8188e-08, kept4=1.62, code_kept=19, done_low_min=1.62, hyst_en_low_min=1.62, done_kept=1, cleared0=2.8258e-08, cleared1=2.8258e-08, cleared2=2.8258e-08, cleared3=2.8258e-08, cleared4=2.8258e-08, code_cleared=0, done_after_clear=3.1534e-07, done_cleared=1
-   logic_cells ss_low_passives: the measure done_at found nothing, and other figures rest on it; see build/crossings/logic_cells/spec/logic_cells/ss_low_passives/run.log
-   logic_cells ff_high_passives: enable_at=2.0061e-05, done_at=0.000405, search_cycles=39, bit0=1.95, bit1=1.95, bit2=4.2989e-08, bit3=4.4235e-08, bit4=1.95, code=19, hyst_en_done=1.95, hyst_force_done=1.3548e-07, cal_mode_done=1.4047e-07, kept0=1.95, kept1=1.95, kept2=4.2861e-08, kept3=4.2868e-08, kept4=1.95, code_kept=19, done_low_min=1.95, hyst_en_low_min=1.95, done_kept=1, cleared0=4.2832e-08, cleared1=4.2832e-08, cleared2=4.2832e-08, cleared3=4.2832e-08, cleared4=4.2832e-08, code_cleared=0, done_after_clear=3.2958e-07, done_cleared=1
-   row logic_cells_cycles, not measured: 1 of 4 runs gave no value: at ss_low_passives, the measure done_at found nothing, and other figures rest on it; see build/crossings/logic_cells/spec/logic_cells/ss_low_passives/run.log
-   row logic_cells_code, not measured: 1 of 4 runs gave no value: at ss_low_passives, the measure done_at found nothing, and other figures rest on it; see build/crossings/logic_cells/spec/logic_cells/ss_low_passives/run.log
-   row logic_cells_kept, not measured: 1 of 4 runs gave no value: at ss_low_passives, the measure done_at found nothing, and other figures rest on it; see build/crossings/logic_cells/spec/logic_cells/ss_low_passives/run.log
-   row logic_cells_done_kept, not measured: 1 of 4 runs gave no value: at ss_low_passives, the measure done_at found nothing, and other figures rest on it; see build/crossings/logic_cells/spec/logic_cells/ss_low_passives/run.log
-   row logic_cells_cleared, not measured: 1 of 4 runs gave no value: at ss_low_passives, the measure done_at found nothing, and other figures rest on it; see build/crossings/logic_cells/spec/logic_cells/ss_low_passives/run.log
-   row logic_cells_done_cleared, not measured: 1 of 4 runs gave no value: at ss_low_passives, the measure done_at found nothing, and other figures rest on it; see build/crossings/logic_cells/spec/logic_cells/ss_low_passives/run.log
-   Not a sign-off. Schematic of sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__clkinv_1, sky130_fd_sc_hd__a21o_1, sky130_fd_sc_hd__and3b_1, sky130_fd_sc_hd__nand3b_1 and 38 more; runs in build/crossings/logic_cells/spec
+   logic_cells ss_cold_high_supply: enable_at=2.005e-05, done_at=0.000415, search_cycles=40, bit0=1.95, bit1=1.95, bit2=3.841e-09, bit3=3.9798e-09, bit4=1.95, code=19, hyst_en_done=1.95, hyst_force_done=6.8292e-06, cal_mode_done=-2.0819e-07, kept0=1.95, kept1=1.95, kept2=3.2965e-08, kept3=3.2737e-08, kept4=1.95, code_kept=19, done_low_min=1.95, hyst_en_low_min=1.95, done_kept=1, cleared0=9.8834e-09, cleared1=9.8834e-09, cleared2=9.8833e-09, cleared3=9.8833e-09, cleared4=9.8834e-09, code_cleared=0, done_after_clear=3.3697e-07, done_cleared=1
+   logic_cells ff_hot_low_supply: enable_at=2.0063e-05, done_at=0.000415, search_cycles=40, bit0=1.62, bit1=1.62, bit2=2.9259e-08, bit3=2.9206e-08, bit4=1.62, code=19, hyst_en_done=1.62, hyst_force_done=1.1607e-06, cal_mode_done=-1.8602e-08, kept0=1.62, kept1=1.62, kept2=2.8479e-08, kept3=2.8478e-08, kept4=1.62, code_kept=19, done_low_min=1.62, hyst_en_low_min=1.62, done_kept=1, cleared0=2.8258e-08, cleared1=2.8258e-08, cleared2=2.8258e-08, cleared3=2.8258e-08, cleared4=2.8258e-08, code_cleared=0, done_after_clear=3.0958e-07, done_cleared=1
+   logic_cells ss_low_passives: enable_at=2.0043e-05, done_at=0.000415, search_cycles=40, bit0=1.7, bit1=1.7, bit2=2.7101e-08, bit3=2.7269e-08, bit4=1.7, code=19, hyst_en_done=1.7, hyst_force_done=-1.3881e-05, cal_mode_done=-3.5061e-07, kept0=1.7, kept1=1.7, kept2=4.4043e-09, kept3=4.389e-09, kept4=1.7, code_kept=19, done_low_min=1.7, hyst_en_low_min=1.7, done_kept=1, cleared0=5.045e-09, cleared1=5.045e-09, cleared2=5.0452e-09, cleared3=5.0452e-09, cleared4=5.045e-09, code_cleared=0, done_after_clear=3.6436e-07, done_cleared=1
+   logic_cells ff_high_passives: enable_at=2.0061e-05, done_at=0.000415, search_cycles=40, bit0=1.95, bit1=1.95, bit2=4.6558e-08, bit3=4.6673e-08, bit4=1.95, code=19, hyst_en_done=1.95, hyst_force_done=-8.4434e-07, cal_mode_done=-5.9613e-07, kept0=1.95, kept1=1.95, kept2=4.2889e-08, kept3=4.2891e-08, kept4=1.95, code_kept=19, done_low_min=1.95, hyst_en_low_min=1.95, done_kept=1, cleared0=4.2832e-08, cleared1=4.2832e-08, cleared2=4.2832e-08, cleared3=4.2832e-08, cleared4=4.2832e-08, code_cleared=0, done_after_clear=3.2498e-07, done_cleared=1
+   row logic_cells_cycles, met on the schematic: 40 cycles (at most 40) at ss_cold_high_supply; 4 values from 40 to 40
+   row logic_cells_code, met on the schematic: 19 (at least 19, at most 19) at ss_cold_high_supply; 4 values from 19 to 19
+   row logic_cells_kept, met on the schematic: 19 (at least 19, at most 19) at ss_cold_high_supply; 4 values from 19 to 19
+   row logic_cells_done_kept, met on the schematic: 1 (at least 1) at ss_cold_high_supply; 4 values from 1 to 1
+   row logic_cells_cleared, met on the schematic: 0 (at most 0) at ss_cold_high_supply; 4 values from 0 to 0
+   row logic_cells_done_cleared, met on the schematic: 1 (at least 1) at ss_cold_high_supply; 4 values from 1 to 1
+   Not a sign-off. Schematic of sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__clkinv_1, sky130_fd_sc_hd__a21o_1, sky130_fd_sc_hd__and3b_1, sky130_fd_sc_hd__nand3b_1 and 43 more; runs in build/crossings/logic_cells/spec

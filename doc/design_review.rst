@@ -169,8 +169,8 @@ the circuits, the logic and the benches below.
        sample failed at 120 kHz, because the reference settled over about 80 us and the search kept
        wrong bits.
      - high
-     - The logic pre-settles the reference at code 16 for two cycles after the code-0 supply check, so
-       the search takes 39 cycles. The divider was cut to leave the reference more current, and the
+     - The logic pre-settles the reference at code 16 for two cycles after the code-0 supply check,
+       and bit 3 gets one more cycle (see H2), so the search takes 40 cycles. The divider was cut to leave the reference more current, and the
        reference's natives were shortened behind a native cascode that holds their drains, which took
        its settling at ss_cold from 69 to 46 us. The reference's own settling rows stay missed (see G1).
      - ``search_cycles_clock`` and ``function_clock`` at 80 and 120 kHz, every corner;
@@ -258,3 +258,40 @@ Review of the revised plan
      - Every code's drift from its 27 C value, less the mid code's, is bounded at 0 and 70 C. Wide fixed
        and narrow switched bottom units keep the trim's share nearly constant over temperature.
      - ``vref_trim_drift``; ``trip_fall`` at 0 and 70 C with mismatch.
+
+After the drawn core
+--------------------
+
+The whole sign-off with the divider and the comparator extracted found two more faults. Both change the
+architecture: a preset cell beside the divider, and one more cycle in the search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - After a 10 us power-up ramp to 1.58 or 1.63 V at ss_cold, RST_N was released at 450 us. The
+       ramp left the drawn divider's tap 79 mV above VDD/3 (parked bench at 1.58 V, divider extracted),
+       through its own capacitances and the comparator's input, and its sub-nanoampere current could not
+       pull it back within the search.
+     - high
+     - A preset cell, ``irotrip_preset``, holds the divider's midpoint and tap at thirds of VDD with a
+       switched poly string while cal_mode and hyst_en are both low, from power-up until the search
+       takes the comparator. It draws 163 nA at tt while on (preset bench, schematic) and only its
+       switches' leakage in monitor mode.
+     - ``parked_reset`` at 1.58 and 1.63 V, every corner; ``preset_tap``, ``preset_mid``,
+       ``preset_release`` and ``preset_current``.
+   * - H2
+     - The preset's devices redrew the mismatch samples, and at ss_cold and 120 kHz one new sample kept
+       a wrong bit 3: the reference crossed VCAL 12 us into its 8-code step and the comparator had not
+       turned 25 us after the step. The verify then failed and the search repeated for good.
+     - high
+     - The step to bit 3, the second largest of the search, waits one cycle more in PRESET. The search
+       takes 40 cycles, the most that the specification allows.
+     - ``search_cycles_mismatch``, ``function_mismatch`` and ``reset_edges_*_mismatch``, 8 samples at
+       ss_cold and 120 kHz; ``search_cycles_clock``; ``logic_cells_cycles``; the logic testbench.

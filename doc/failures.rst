@@ -279,9 +279,31 @@ Hysteresis balance lost when the switch and its dummy shared a diffusion
 Reset released below the trip after a fast power-up at ss_cold
   With the supply ramped to 1.58 or 1.63 V in 10 us and parked there, the whole monitor at ss_cold
   raised CAL_DONE and released RST_N at 450 us (parked bench, whole sign-off run, divider and
-  comparator extracted). The mux returned the tap at 577 mV instead of 527 mV: the ramp leaves the tap
-  high through the balancing capacitors, and the divider's 0.07 nA at ss and 0 C does not pull it down
-  within the search. Not fixed yet.
+  comparator extracted). At the mux's return the comparator saw the tap at 577 mV instead of 527 mV.
+  The tap was already 604 mV at the end of the ramp, and the divider, which draws well under 1 nA at
+  ss and 0 C, does not pull it down within the search. With the mux's input taken off the tap, the
+  divider alone still ended the ramp 32 mV high. A preset cell now holds the midpoint and the tap at
+  thirds of VDD with a switched poly string until the search takes the comparator. The parked bench at
+  ss_cold then holds RST_N low at both supplies (single runs, divider extracted).
+
+Search repeated for good on a new mismatch sample at 120 kHz
+  Adding the preset's devices redrew the mismatch samples. At ss_cold and 120 kHz sample 3 kept bit 3
+  of code 24, whose reference settles 4.6 mV above VCAL, because the reference crossed VCAL 12 us into
+  the 8-code step and the comparator had not turned at the capture 25 us after it. The verify at code
+  23 then failed, and the repeated search did the same. The step to bit 3 now waits one cycle more,
+  which takes the search to 40 cycles, and the 8 samples calibrate at ss_cold at both clock periods
+  (monitor bench, single run).
+
+Trip bench signature off by 0.08 mV between its two decks
+  With the preset holding the tap during the signature sweep, the two decks' comparator flips came
+  1.9 us apart with 2 us maximum steps, 0.08 mV of the sweep against the bench's 0.1 mV limit. Both
+  decks now take 0.5 us steps up to the signature, and the flips agree within 20 ns.
+
+Three reset edges at the falling trip in one trip sample
+  The trip bench at ss_cold, 0 C, sample 5 of the new draws counted three RST_N edges at the falling
+  trip. The reset output alternated by 12 mV from one 0.7 us step to the next, and one step read
+  1.6 V, which is trapezoidal ringing on the slow decision and not a second decision. The long segment
+  of the hold deck now integrates with gear, and the same sample gives one edge.
 
 Kit-cell search kept code 20 at ss_cold
   The logic_cells bench at ss_cold kept code 20 for scripted decisions of code 19 and never raised

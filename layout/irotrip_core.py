@@ -673,6 +673,8 @@ def draw_divider(layout, schematic):
     middle = (bot_source[1] + bot_source[3]) / 2
     canvas.label("met1", "tap", (bot_source[0] + bot_source[2]) / 2, middle,
                  (bot_source[0], middle - 0.5, bot_source[2], middle + 0.5))
+    canvas.label("met1", "mid", (mid_source[0] + mid_source[2]) / 2, middle,
+                 (mid_source[0], middle - 0.5, mid_source[2], middle + 0.5))
     return canvas
 
 

@@ -14,7 +14,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("data", help="monitor.data written by the monitor bench")
     parser.add_argument("png")
-    parser.add_argument("--title", default="irotrip monitor bench, tt, schematic")
+    parser.add_argument("--title", default="irotrip monitor bench, tt, divider and comparator extracted")
     args = parser.parse_args()
     columns = read(args.data, ["time", "v(vdd)", "v(rst_n)", "v(cal_done)"])
     time = columns["time"] * 1e3

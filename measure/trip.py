@@ -24,6 +24,9 @@ START = 4.0e-3  # EN rises, or the held code is applied
 CALIBRATION_END = 4.65e-3
 FALL_FROM = 5.15e-3
 RUN_END = 65.15e-3
+# Both decks take the same maximum step up to the signature, so that the comparator flips at the same
+# moment in each. With 2 us steps the flips were up to 2 us apart, 0.08 mV of the sweep.
+SIGNATURE_STEP = "0.5u"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -100,15 +103,17 @@ def deck(title, header, netlist, logic, vdd, control, params=""):
 
 def calibration_deck(header, netlist, logic, vdd):
     moment = f"{CALIBRATION_END - 10e-6:g}"
-    control = f"tran 0.1u {CALIBRATION_END:g} 0 2u\n" + SIGNATURE + f"meas tran supply find v(vdd) at={moment}\n"
+    control = f"tran 0.1u {CALIBRATION_END:g} 0 {SIGNATURE_STEP}\n" + SIGNATURE + f"meas tran supply find v(vdd) at={moment}\n"
     control += f"meas tran done find v(cal_done) at={moment}\n"
     control += "".join(f"meas tran bit{bit} find v(trim{bit}) at={moment}\n" for bit in range(5))
     return deck("* trip: calibration at 27 C", header, netlist, logic, vdd, control, ".temp 27")
 
 
 def hold_deck(header, netlist, logic, vdd, temperature, code):
-    control = f"option temp=27\ntran 0.1u {SIGNATURE_END + 50e-6:g} 0 2u\n" + SIGNATURE
-    control += f"option temp={temperature:g}\ntran 0.1u {RUN_END:g} 0 50u\n"
+    control = f"option temp=27\ntran 0.1u {SIGNATURE_END + 50e-6:g} 0 {SIGNATURE_STEP}\n" + SIGNATURE
+    # The long segment integrates with gear: at a slow decision with 50 us steps, trapezoidal integration
+    # rang on the reset output from one step to the next, and one such spike counted as two more edges.
+    control += f"option temp={temperature:g}\noption method=gear\ntran 0.1u {RUN_END:g} 0 50u\n"
     control += "set wr_singlescale\nset wr_vecnames\nwrdata hold.data v(vdd) v(rst_n)\n"
     return deck(f"* trip: code {code} held at {temperature:g} C", header, netlist, logic, vdd, control,
                 f".param held_code={code} held_at={START:g}")

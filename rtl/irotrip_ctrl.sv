@@ -111,6 +111,7 @@ module irotrip_ctrl (
 
         // The reference moves by half its range to mid scale here, the
         // largest step of the search, so it gets two cycles more than a bit.
+        // Entered with count at 1, it adds one cycle.
         PRESET:
         if (count == 2'd1) begin
           state <= SEARCH;
@@ -122,6 +123,12 @@ module irotrip_ctrl (
           if (bit_index != 3'd0) begin
             bit_index <= bit_index - 3'd1;
             trial     <= decided | (5'b00001 << (bit_index - 3'd1));
+            // The step to bit 3 is a quarter of the range, the second largest, so it waits one
+            // cycle more in PRESET.
+            if (bit_index == 3'd4) begin
+              state <= PRESET;
+              count <= 2'd1;
+            end
           end else if (decided == 5'd0 || decided == 5'd31) begin
             state    <= SETTLE;
             cal_mode <= 1'b0;

@@ -6,7 +6,8 @@
 
 * ANALOG CORE
 xbias VDD VSS vbp vbn bias_ok irotrip_bias
-xdivider VDD VSS tap irotrip_divider
+xdivider VDD VSS tap mid irotrip_divider
+xpreset VDD VSS mid tap cal_mode_a hyst_en_a irotrip_preset
 xvref VDD VSS trim0_a trim1_a trim2_a trim3_a trim4_a cal_mode_a vref irotrip_vref
 xmux VDD VSS tap VCAL vref cal_mode_a inp inm irotrip_mux
 xcomparator VDD VSS vbp inp inm cal_mode_a hyst_en_a hyst_force_a good irotrip_comparator

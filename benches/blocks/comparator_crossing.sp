@@ -26,7 +26,7 @@ xbuf_cal_done high_in 0 0 vdd vdd cal_done sky130_fd_sc_hd__buf_1
 xbuf_enable high_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 
 * DEVICE UNDER TEST
-xdivider vdd 0 tap irotrip_divider
+xdivider vdd 0 tap mid irotrip_divider
 xmux vdd 0 tap vcal vref cal_mode inp inm irotrip_mux
 xcomparator vdd 0 vbp inp inm cal_mode hyst_en hyst_force good irotrip_comparator
 xload_good good 0 0 vdd vdd good_buf sky130_fd_sc_hd__buf_1

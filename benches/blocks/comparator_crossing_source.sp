@@ -31,7 +31,7 @@ xbuf_enable high_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 etap tap_src 0 vdd 0 {1/3}
 rtap tap_src tap 30meg
 ctap tap 0 1p
-xdivider_copy vdd 0 tap_copy irotrip_divider
+xdivider_copy vdd 0 tap_copy mid_copy irotrip_divider
 itap_probe 0 tap_copy dc 0 ac 1
 
 * DEVICE UNDER TEST

@@ -1,7 +1,7 @@
 divider alone: tap ratio and current of the drawn divider, unloaded
 
 vsup vdd 0 {vdd}
-xdivider vdd 0 tap irotrip_divider
+xdivider vdd 0 tap mid irotrip_divider
 
 .control
 op

@@ -18,8 +18,13 @@ xbuf_cal cal_in 0 0 vdd vdd cal_mode sky130_fd_sc_hd__buf_1
 vcal_src vcal_src 0 0.54
 rvcal vcal_src vcal 10k
 
+* PRESET HELD OFF, AS IN MONITOR MODE
+rpreset_in preset_in vdd 10k
+xbuf_preset preset_in 0 0 vdd vdd preset_off sky130_fd_sc_hd__buf_1
+
 * DEVICE UNDER TEST
-xdivider vdd_div 0 tap irotrip_divider
+xdivider vdd_div 0 tap mid irotrip_divider
+xpreset vdd 0 mid tap cal_mode preset_off irotrip_preset
 xmux vdd 0 tap vcal vref cal_mode inp inm irotrip_mux
 xcomparator vdd 0 vbp inp inm cal_mode 0 0 good irotrip_comparator
 xload_buf good 0 0 vdd vdd good_buf sky130_fd_sc_hd__buf_1

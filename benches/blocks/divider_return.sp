@@ -22,7 +22,8 @@ vcal_src vcal_src 0 0.54
 rvcal vcal_src vcal 10k
 
 * DEVICE UNDER TEST
-xdivider vdd 0 tap irotrip_divider
+xdivider vdd 0 tap mid irotrip_divider
+xpreset vdd 0 mid tap cal_mode hyst_force irotrip_preset
 xmux vdd 0 tap vcal vref cal_mode inp inm irotrip_mux
 xcomparator vdd 0 vbp inp inm cal_mode 0 hyst_force good irotrip_comparator
 xload_buf good 0 0 vdd vdd good_buf sky130_fd_sc_hd__buf_1

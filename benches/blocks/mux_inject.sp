@@ -24,7 +24,7 @@ xbuf_en hyst_in 0 0 vdd vdd hyst_en sky130_fd_sc_hd__buf_1
 xbuf_force hyst_in 0 0 vdd vdd hyst_force sky130_fd_sc_hd__buf_1
 
 * DEVICE UNDER TEST
-xdivider vdd 0 tap irotrip_divider
+xdivider vdd 0 tap mid irotrip_divider
 xmux vdd 0 tap vcal vref cal_mode inp inm irotrip_mux
 xcomparator vdd 0 vbp inp inm cal_mode hyst_en hyst_force good irotrip_comparator
 

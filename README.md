@@ -3,7 +3,7 @@
 irotrip is a nanowatt brown-out and power-on-reset monitor for the always-on 1.8 V domain of a SKY130
 power-management chip. It holds an active-low reset while the supply is too low. The falling trip of
 1.62 V is set by the monitor's own 5-bit trim search at start-up, against a 0.54 V calibration
-reference from the chip's bandgap, and the whole monitor draws about 104 nA at 1.8 V and 27 C.
+reference from the chip's bandgap, and the whole monitor draws about 83 nA at 1.8 V and 27 C.
 
 The supply is divided by three with three diode-connected pMOS units, and the tap is compared with a
 trimmed two-transistor reference. The comparator's input pair is two pMOS of identical geometry in
@@ -13,7 +13,9 @@ S. Chakrabartty, "Scavenging Thermal-Noise Energy for Implementing Long-Term Sel
 section II). At start-up a mux gives the comparator VCAL in place of the tap, at the same common mode,
 and a successive-approximation search trims the reference until the comparator flips, so the
 comparator's offset lies inside the trim. Afterwards the falling trip is 3 x VCAL, and hysteresis,
-applied only while the supply is reported low, raises the rising trip.
+applied only while the supply is reported low, raises the rising trip. The divider draws only nanoamperes,
+so a preset cell holds its midpoint and tap at thirds of VDD with a switched poly string from power-up
+until the search starts, which takes out the error that a fast power-up leaves on them.
 
 ```
  VDD ──┬──────────────┬─────────────────┬──────────────────────────────┐
@@ -54,67 +56,75 @@ applied only while the supply is reported low, raises the rising trip.
 ## Start-up sequence
 
 1. Below the power-on clear's level (0.62 to 0.68 V falling, 0.71 to 0.79 V rising) por_n is low and clears the held code, CAL_DONE and the search, so RST_N is low. Below the bias's start-up level bias_ok is low and holds the search.
-2. At EN high (two synchroniser cycles) the logic holds code 0 with the mux on the divider and hysteresis off for 4 cycles, and waits until two samples report the supply above the code-0 trip.
-3. The mux switches to VCAL with the half-step element on, and the reference is pre-set to mid code for two cycles, its largest step. Each of the 5 bits then takes 4 cycles, with the comparator captured 3 cycles (25 to 37.5 us over the clock range) after each code change.
+2. At EN high (two synchroniser cycles) the logic holds code 0 with the mux on the divider and hysteresis off for 4 cycles, and waits until two samples report the supply above the code-0 trip. Until the search starts, the preset holds the divider's nodes.
+3. The mux switches to VCAL with the half-step element on, the preset lets go, and the reference is pre-set to mid code for two cycles, its largest step. Each of the 5 bits then takes 4 cycles, with the comparator captured 3 cycles (25 to 37.5 us over the clock range) after each code change. Bit 3, whose step is the second largest, waits one cycle more.
 4. The kept code k is verified: code k-1 must read high and code min(k+2, 31) must read low. A search that ends at code 0 or 31, or fails this check, is repeated.
 5. The mux returns to the divider with the kept code and the hysteresis forced on. CAL_DONE rises only if the comparator then reports the supply above the rising trip.
 6. From then on RST_N follows the comparator and EN without a clock. A brown-out that stays above the power-on clear's level keeps the code and CAL_DONE, and RST_N is released again once the supply is back above the rising trip.
 
-From EN to CAL_DONE this takes 39 cycles against the 40 allowed, at every clock from 80 to 120 kHz.
+From EN to CAL_DONE this takes 40 cycles, the most that the specification allows, at every clock from 80 to 120 kHz.
 
 ## Results
 
-The table below is from an earlier run on the schematic, before the divider and comparator were drawn. The last whole run with both extracted (`.ci/run` on a clean clone, 2026-12-22) gave a falling trip of 1.6096 to 1.6239 V over 48 runs, hysteresis 26.4 to 31.2 mV, reset delay at most 9.4 us, 39 search cycles, 82.9 nA at tt and 405.6 nA at ff_hot, and ended in SIGNOFF FAIL on the parked and kit-cell rows now in `signoff/pending`; it took 3101 s on 8 cores. Figures are in ngspice 45 with the search logic in
-Icarus through d_cosim, except the monitor-mode current, which is taken with the synthesised logic as
-kit cells at transistor level. Mismatch rows use fixed seeds.
+Every figure below comes from one whole run, `.ci/run` on a clean clone on 2026-12-22, with the divider
+and the comparator extracted from their layout and every other cell from its schematic, in ngspice 45
+with the search logic in Icarus through d_cosim. The monitor-mode current is taken with the
+synthesised logic as kit cells at transistor level. Mismatch rows use fixed seeds. That run ended in
+SIGNOFF FAIL on two rows that were not yet listed (see below).
 
 The binding rows of the specification, worst case over every corner, sample and condition that the
-row names (run: `signoff run signoff/irotrip.toml`, 2026-12-21, schematic):
+row names:
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| Falling trip, trimmed at 27 C, held at 0 and 70 C, 8 mismatch samples | 1.58 to 1.66 V | 1.6085 to 1.6365 V | worst at ss_cold, 70 C, sample 5 | met |
-| Hysteresis | 15 to 60 mV | 33.6 to 34.3 mV | worst at ss_cold | met |
-| Monitor-mode current, clock stopped, logic as kit cells | at most 250 nA | 103.8 nA | tt | met |
-| Reset delay after a 1.70 to 1.55 V step | at most 30 us | 3.2 to 15.4 us | worst at ss_cold | met |
-| Clock cycles from EN to CAL_DONE | at most 40 | 37 | every corner | met |
-| Bias settled after 1.2 V, 10 us and 1 ms ramps | at most 100 us | 0 to 10.0 us | worst at ss_cold, 10 us | met |
+| Falling trip, trimmed at 27 C, held at 0 and 70 C, 8 mismatch samples | 1.58 to 1.66 V | 1.6096 to 1.6239 V | lowest at ff_hot, 70 C, sample 4 | met |
+| Hysteresis | 15 to 60 mV | 26.4 to 31.2 mV | lowest at ss_cold | met |
+| Monitor-mode current, clock stopped, logic as kit cells | at most 250 nA | 82.9 nA | tt | met |
+| Reset delay after a 1.70 to 1.55 V step | at most 30 us | 2.3 to 9.4 us | worst at ss_cold | met |
+| Clock cycles from EN to CAL_DONE | at most 40 | 39 | every corner | met |
+| Bias settled after 1.2 V, 10 us and 1 ms ramps | at most 100 us | 0 to 45.8 us | worst at ss_cold, 10 us | met |
 | Highest RST_N/VDD from 0.9 V until calibration ends | at most 0.1 | 3.6e-5 | worst at tt, 10 us | met |
-| Whole monitor detects a falling supply, tt | 1.58 to 1.66 V | 1.6176 V | tt | met |
-| Whole monitor detects a falling supply | 1.58 to 1.66 V | 1.6167 to 1.6192 V | every corner | met |
+| Whole monitor detects a falling supply, tt | 1.58 to 1.66 V | 1.6203 V | tt | met |
+| Whole monitor detects a falling supply | 1.58 to 1.66 V | 1.6172 to 1.6262 V | every corner | met |
 | Logic testbench failures (Icarus) | 0 | 0 | | met |
 | Unknown logic outputs after reset (Icarus) | 0 | 0 | | met |
 | Model against transistors on the trimmed trip | at most 10 mV | | | not built |
 | Flow violations and slack at slow and fast corners | 0, at least 0 ns | | | not built |
-| Untrimmed trip sigma, 20 samples (stretch) | at most 40 mV | 6.7 mV | tt | met |
-| Monitor-mode current (stretch) | at most 120 nA | 103.8 nA | tt | met |
+| Untrimmed trip sigma, 20 samples (stretch) | at most 40 mV | 7.6 mV | tt | met |
+| Monitor-mode current (stretch) | at most 120 nA | 82.9 nA | tt | met |
 
 The falling trip at the three corners from the monitor bench, which calibrates at the corner's own
-temperature, is 1.6176 V at tt (code 15), 1.6192 V at ss_cold (code 24) and 1.6167 V at ff_hot
-(code 9), with a rising trip 33.6 to 34.3 mV higher.
+temperature, is 1.6203 V at tt (code 14), 1.6262 V at ss_cold (code 21) and 1.6172 V at ff_hot
+(code 8), with a rising trip 26.4 to 31.2 mV higher. The monitor draws 405.6 nA at ff_hot against
+the project's 500 nA.
 
 Every block also has rows for its own current and accuracy budget, and the whole monitor has rows for the
-cases of the design review (supplies parked at 1.58 and 1.63 V, a supply dip and an EN restart during
-the search, the code across an EN toggle). All of them are met except five rows of the reference,
-which are open in `signoff/pending`:
+cases of the design review (brown-outs, supplies parked at 1.58 and 1.63 V, a supply dip and an EN
+restart during the search, the code across an EN toggle, both ends of the clock range, mismatch at
+ss_cold). The rows that this run missed are open in `signoff/pending` with their figures:
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Trim range below and above mid code | at least 31 mV | 26.8 and 25.4 mV | ss_cold |
-| Largest trim step at 0 and 70 C | at most 2.5 mV | 3.2 mV | ff_hot, 70 C |
-| Settled to 0.5 mV after the largest code step | at most 20 us | 51.8 us | ss_cold |
-| Margin above the top of the trim range with mismatch | at least 13 mV | 10.6 mV | ss_cold |
+| RST_N with the supply parked below the rising trip | at most 0.1 of VDD | 1.0 (released) | ss_cold, 1.58 and 1.63 V |
+| Kit-cell search at transistor level | at most 40 cycles, code 19 | never finished | ss_cold |
+| Reference settled to 0.5 mV after the largest code step | at most 20 us | 45.0 us | ss_cold |
+| Reference settled to 0.1 mV after a one-code step | at most 8 us | 44.4 us | ss_cold |
+| Half step of the reference, 3 sigma of 8 samples | 0.4 to 0.6 of a step | -0.04 to 1.20 | tt |
+| Comparator offset, 3 sigma of 8 samples | within 5 mV | 5.54 mV | tt |
+| Comparator offset shift between its two tail currents | within 0.3 mV | -0.376 mV | tt |
+| Comparator load on inm | at most 79.0 fF | 80.2 fF | ss_cold |
 
-The trim step grows 1.41 times from 0 to 70 C, so the range at 0 C and the step at 70 C cannot both
-hold with this trim. The slow settling at ss_cold does not stop the search, which calibrates at every
-corner, but it leaves little margin. The design failure notes hold the attempts.
+The parked row is a design fault: after a 10 us ramp the drawn divider's tap is still about 50 mV
+high when the search returns to it at ss_cold, so CAL_DONE rises below the trip. The kit-cell bench
+now limits its time step to 0.1 us, which gave the right code at ss_cold in a single run of that bench.
 
 ![Monitor bench at tt](doc/monitor_tt.png)
 
-The plot is written by `make sim` from the monitor bench at tt (schematic).
+The plot is written by `make sim` from the monitor bench at tt, with the divider and the comparator
+extracted.
 
-The model, the drawn core, the flow and the datasheet are not built yet. `signoff/pending` lists them
-with every row that is not met.
+The model, the flow and the datasheet are not built yet. `signoff/pending` lists them with every row
+that is not met.
 
 ## Use
 
@@ -134,14 +144,15 @@ specification is served.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
 failing item is listed in `signoff/pending`.
 
-A whole CI run (`.ci/run` in a fresh clone, with `signoff run` on every corner, sample and planted
-fault) took 421 s on 8 cores, about 52 core-minutes, so it fits the 120-minute limit on 2 cores.
+A whole CI run (`.ci/run` in a fresh clone, with `signoff run` on the three configurations, every
+corner, sample and planted fault) took 3101 s on 8 cores on 2026-12-22. CI on 2 cores took 2698 s on
+the run before it.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `cells/` | The seven analog leaf cells, one SPICE subcircuit a file |
+| `cells/` | The eight analog leaf cells, one SPICE subcircuit a file |
 | `top/irotrip.spice` | The top level with the kit buffers at every crossing |
 | `rtl/irotrip_ctrl.sv` | The search logic |
 | `logic/` | The logic for ngspice: d_cosim, synthesised kit cells, or a held code |
