@@ -66,47 +66,49 @@ From EN to CAL_DONE this takes 40 cycles, the most that the specification allows
 
 ## Results
 
-Every figure below comes from one whole run, `.ci/run` on a clean clone on 2026-12-22, with the divider
-and the comparator extracted from their layout and every other cell from its schematic, in ngspice 45
-with the search logic in Icarus through d_cosim. The monitor-mode current is taken with the
-synthesised logic as kit cells at transistor level. Mismatch rows use fixed seeds. That run ended in
-SIGNOFF FAIL on two rows that were not yet listed (see below).
+Every figure below comes from one whole run, `.ci/run` on a clean clone on 2026-12-22 (after the divider
+preset and the 40-cycle search), with the divider and the comparator extracted from their layout and
+every other cell from its schematic, in ngspice 45 with the search logic in Icarus through d_cosim.
+The monitor-mode current is taken with the synthesised logic as kit cells at transistor level.
+Mismatch rows use fixed seeds. That run ended in SIGNOFF OPEN, with the divider and the comparator
+each in SIGNOFF PASS.
 
 The binding rows of the specification, worst case over every corner, sample and condition that the
 row names:
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| Falling trip, trimmed at 27 C, held at 0 and 70 C, 8 mismatch samples | 1.58 to 1.66 V | 1.6096 to 1.6239 V | lowest at ff_hot, 70 C, sample 4 | met |
-| Hysteresis | 15 to 60 mV | 26.4 to 31.2 mV | lowest at ss_cold | met |
+| Falling trip, trimmed at 27 C, held at 0 and 70 C, 8 mismatch samples | 1.58 to 1.66 V | 1.6119 to 1.6226 V | lowest at ff_hot, 70 C, sample 4 | met |
+| Hysteresis | 15 to 60 mV | 26.3 to 31.3 mV | lowest at ss_cold | met |
 | Monitor-mode current, clock stopped, logic as kit cells | at most 250 nA | 82.9 nA | tt | met |
-| Reset delay after a 1.70 to 1.55 V step | at most 30 us | 2.3 to 9.4 us | worst at ss_cold | met |
-| Clock cycles from EN to CAL_DONE | at most 40 | 39 | every corner | met |
+| Reset delay after a 1.70 to 1.55 V step | at most 30 us | 2.3 to 5.4 us | worst at ss_cold | met |
+| Clock cycles from EN to CAL_DONE | at most 40 | 40 | every corner | met |
 | Bias settled after 1.2 V, 10 us and 1 ms ramps | at most 100 us | 0 to 45.8 us | worst at ss_cold, 10 us | met |
 | Highest RST_N/VDD from 0.9 V until calibration ends | at most 0.1 | 3.6e-5 | worst at tt, 10 us | met |
-| Whole monitor detects a falling supply, tt | 1.58 to 1.66 V | 1.6203 V | tt | met |
-| Whole monitor detects a falling supply | 1.58 to 1.66 V | 1.6172 to 1.6262 V | every corner | met |
+| Whole monitor detects a falling supply, tt | 1.58 to 1.66 V | 1.6204 V | tt | met |
+| Whole monitor detects a falling supply | 1.58 to 1.66 V | 1.6172 to 1.6268 V | every corner | met |
 | Logic testbench failures (Icarus) | 0 | 0 | | met |
 | Unknown logic outputs after reset (Icarus) | 0 | 0 | | met |
 | Model against transistors on the trimmed trip | at most 10 mV | | | not built |
 | Flow violations and slack at slow and fast corners | 0, at least 0 ns | | | not built |
-| Untrimmed trip sigma, 20 samples (stretch) | at most 40 mV | 7.6 mV | tt | met |
+| Untrimmed trip sigma, 20 samples (stretch) | at most 40 mV | 6.3 mV | tt | met |
 | Monitor-mode current (stretch) | at most 120 nA | 82.9 nA | tt | met |
 
 The falling trip at the three corners from the monitor bench, which calibrates at the corner's own
-temperature, is 1.6203 V at tt (code 14), 1.6262 V at ss_cold (code 21) and 1.6172 V at ff_hot
-(code 8), with a rising trip 26.4 to 31.2 mV higher. The monitor draws 405.6 nA at ff_hot against
-the project's 500 nA.
+temperature, is 1.6204 V at tt (code 14), 1.6268 V at ss_cold (code 21) and 1.6172 V at ff_hot
+(code 8), with a rising trip 26.3 to 31.3 mV higher. With 8 mismatch samples at ss_cold and 120 kHz
+every sample calibrates in 40 cycles, with falling trips of 1.6225 to 1.6306 V. The monitor draws
+405.6 nA at ff_hot against the project's 500 nA, and the preset draws 134 to 208 nA over the corners
+while it holds the divider before the search.
 
 Every block also has rows for its own current and accuracy budget, and the whole monitor has rows for the
-cases of the design review (brown-outs, supplies parked at 1.58 and 1.63 V, a supply dip and an EN
-restart during the search, the code across an EN toggle, both ends of the clock range, mismatch at
-ss_cold). The rows that this run missed are open in `signoff/pending` with their figures:
+cases of the design review (brown-outs, supplies parked at 1.58 and 1.63 V after a 10 us power-up, a
+supply dip and an EN restart during the search, the code across an EN toggle, both ends of the clock
+range, mismatch at ss_cold). The rows that this run missed are open in `signoff/pending` with their
+figures:
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| RST_N with the supply parked below the rising trip | at most 0.1 of VDD | 1.0 (released) | ss_cold, 1.58 and 1.63 V |
-| Kit-cell search at transistor level | at most 40 cycles, code 19 | never finished | ss_cold |
 | Reference settled to 0.5 mV after the largest code step | at most 20 us | 45.0 us | ss_cold |
 | Reference settled to 0.1 mV after a one-code step | at most 8 us | 44.4 us | ss_cold |
 | Half step of the reference, 3 sigma of 8 samples | 0.4 to 0.6 of a step | -0.04 to 1.20 | tt |
@@ -114,9 +116,8 @@ ss_cold). The rows that this run missed are open in `signoff/pending` with their
 | Comparator offset shift between its two tail currents | within 0.3 mV | -0.376 mV | tt |
 | Comparator load on inm | at most 79.0 fF | 80.2 fF | ss_cold |
 
-The parked row is a design fault: after a 10 us ramp the drawn divider's tap is still about 50 mV
-high when the search returns to it at ss_cold, so CAL_DONE rises below the trip. The kit-cell bench
-now limits its time step to 0.1 us, which gave the right code at ss_cold in a single run of that bench.
+The reference's slow settling at ss_cold does not stop the search, but it is why the search needs every
+one of its 40 cycles (see the design review, H2).
 
 ![Monitor bench at tt](doc/monitor_tt.png)
 
@@ -145,8 +146,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 failing item is listed in `signoff/pending`.
 
 A whole CI run (`.ci/run` in a fresh clone, with `signoff run` on the three configurations, every
-corner, sample and planted fault) took 3101 s on 8 cores on 2026-12-22. CI on 2 cores took 2698 s on
-the run before it.
+corner, sample and planted fault) took 1477 s on 8 cores on 2026-12-22, with 188 minutes of user CPU
+time. The CI record before the preset, on 2 cores, took 2870 s, about 96 core-minutes.
 
 ## Files
 
