@@ -142,6 +142,15 @@ Reference still settling at the 120 kHz capture at ss_cold
   further, to -0.33 to 1.71 (3 sigma of 8 samples, was 0.18 to 0.78), because the shorter natives
   match worse and the half step is small against their spread.
 
+Half step under mismatch set by the trim's error at mid code
+  The half-step row divides the half step's drop by the local step at mid code. Over 8 samples at tt
+  (vref_dc, schematic) the drop itself spread only 0.98 to 1.13 mV, while the local step spread 1.05 to
+  2.67 mV about its nominal 2.07 mV, so the ratio ran from 0.39 to 0.96. The local step includes the
+  swap of 15 unit groups for 16 at the major carry, whose error grows with the root of 31 unit
+  mismatches. A larger half unit cannot narrow the ratio. Bringing its 3 sigma inside 0.4 to 0.6 needs
+  about a quarter of the present unit mismatch, or 16 times the unit area, and the reference's
+  capacitance and settling, already missed, grow with it. Not fixed; the row is open.
+
 Single bottom devices spoil the temperature behaviour
   Single pfet_01v8 bottom units (w=0.42, l from 0.5 to 2.0 um) make the reference drift up by 4 to
   11 mV at 70 C, and move the zero-TC level to 0.49 to 0.53 V. The two-device stacks were kept.
