@@ -14,7 +14,7 @@ xinv_n preset_n preset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as
 * A fast power-up leaves the divider's nodes tens of millivolts off their thirds of VDD, through its
 * capacitances and the comparator's input, and the diode stack's sub-nanoampere current at ss and 0 C
 * takes milliseconds to pull them back. The string holds them at thirds of VDD instead, within 1 mV about
-* 30 us after a 10 us ramp at ss_cold, and draws about 125 nA while it does.
+* 30 us after a 10 us ramp at ss_cold, and draws 125 to 210 nA over the corners while it does.
 xsw_top top preset_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 mV drop at ss and 0 C, below 0.1 mV on the tap
 xres_top top string_mid VSS sky130_fd_pr__res_xhigh_po_0p35 l=500 $ about 2.9 MOhm, equal thirds
 xres_mid string_mid string_tap VSS sky130_fd_pr__res_xhigh_po_0p35 l=500

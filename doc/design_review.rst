@@ -170,9 +170,10 @@ the circuits, the logic and the benches below.
        wrong bits.
      - high
      - The logic pre-settles the reference at code 16 for two cycles after the code-0 supply check,
-       and bit 3 gets one more cycle (see H2), so the search takes 40 cycles. The divider was cut to leave the reference more current, and the
-       reference's natives were shortened behind a native cascode that holds their drains, which took
-       its settling at ss_cold from 69 to 46 us. The reference's own settling rows stay missed (see G1).
+       and bit 3 gets one more cycle (see H2), so the search takes 40 cycles. The divider was cut to
+       leave the reference more current, and the reference's natives were shortened behind a native
+       cascode that holds their drains, which took its settling at ss_cold from 69 to 46 us. The
+       reference's own settling rows stay missed (see G1).
      - ``search_cycles_clock`` and ``function_clock`` at 80 and 120 kHz, every corner;
        ``search_cycles_mismatch`` and ``function_mismatch``, 8 samples at ss_cold and 120 kHz;
        ``vref_settle``, ``vref_settle_step`` and ``vref_capture``.
@@ -289,7 +290,8 @@ architecture: a preset cell beside the divider, and one more cycle in the search
    * - H2
      - The preset's devices redrew the mismatch samples, and at ss_cold and 120 kHz one new sample kept
        a wrong bit 3: the reference crossed VCAL 12 us into its 8-code step and the comparator had not
-       turned 25 us after the step. The verify then failed and the search repeated for good.
+       turned 25 us after the step (monitor bench, sample 3, divider and comparator extracted). The
+       verify then failed and the search repeated for good.
      - high
      - The step to bit 3, the second largest of the search, waits one cycle more in PRESET. The search
        takes 40 cycles, the most that the specification allows.

@@ -301,18 +301,21 @@ Search repeated for good on a new mismatch sample at 120 kHz
   the 8-code step and the comparator had not turned at the capture 25 us after it. The verify at code
   23 then failed, and the repeated search did the same. The step to bit 3 now waits one cycle more,
   which takes the search to 40 cycles, and the 8 samples calibrate at ss_cold at both clock periods
-  (monitor bench, single run).
+  (monitor bench at ss_cold, single run, divider and comparator extracted).
 
 Trip bench signature off by 0.08 mV between its two decks
   With the preset holding the tap during the signature sweep, the two decks' comparator flips came
-  1.9 us apart with 2 us maximum steps, 0.08 mV of the sweep against the bench's 0.1 mV limit. Both
-  decks now take 0.5 us steps up to the signature, and the flips agree within 20 ns.
+  1.9 us apart with 2 us maximum steps, 0.08 mV of the sweep against the bench's 0.1 mV limit (trip
+  bench at tt, single run, divider and comparator extracted). Both decks now take 0.5 us steps up to
+  the signature, and the flips agree within 20 ns.
 
 Three reset edges at the falling trip in one trip sample
   The trip bench at ss_cold, 0 C, sample 5 of the new draws counted three RST_N edges at the falling
   trip. The reset output alternated by 12 mV from one 0.7 us step to the next, and one step read
-  1.6 V, which is trapezoidal ringing on the slow decision and not a second decision. The long segment
-  of the hold deck now integrates with gear, and the same sample gives one edge.
+  1.6 V, which is trapezoidal ringing on the slow decision and not a second decision (divider and
+  comparator extracted). The long segment of the hold deck now integrates with gear, and the same
+  sample gives one edge. The other long benches still integrate with the trapezoidal rule, and their
+  edge rows were met in the whole run that followed.
 
 Kit-cell search kept code 20 at ss_cold
   The logic_cells bench at ss_cold kept code 20 for scripted decisions of code 19 and never raised

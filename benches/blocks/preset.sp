@@ -50,10 +50,6 @@ echo "current_na = $&current"
 * RELEASE
 meas tran tap_before find v(tap) at=99u
 meas tran tap_after find v(tap) at=130u
-meas tran mid_before find v(mid) at=99u
-meas tran mid_after find v(mid) at=130u
-let mid_release = 1000 * (mid_after - mid_before)
-echo "mid_release_mv = $&mid_release"
 let release = 1000 * (tap_after - tap_before)
 echo "release_mv = $&release"
 .endc
