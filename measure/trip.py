@@ -21,12 +21,13 @@ SWEEP_START = 0.6e-3
 SWEEP_END = 3.4e-3
 SIGNATURE_END = 3.9e-3
 START = 4.0e-3  # EN rises, or the held code is applied
-CALIBRATION_END = 4.65e-3
+CALIBRATION_END = 4.46e-3  # 40 cycles after EN, and 5 more
 FALL_FROM = 5.15e-3
 RUN_END = 65.15e-3
-# Both decks take the same maximum step up to the signature, so that the comparator flips at the same
-# moment in each. With 2 us steps the flips were up to 2 us apart, 0.08 mV of the sweep.
-SIGNATURE_STEP = "0.5u"
+# The d_cosim deck's XSPICE devices lower trtol to 1, so the held deck sets it too and both step alike up
+# to the signature. With trtol left at 7 in one deck, the flips came up to 2 us apart (0.08 mV).
+SIGNATURE_STEP = "10u"
+SIGNATURE_TRTOL = 1
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -41,7 +42,7 @@ STIMULUS = """
 * trip is approached at 2 mV/ms from 1.69 V, 30 mV above the window.
 vsupply vdd 0 pwl(0 0 10u 1.25 {sweep_start} 1.25 {sweep_end} 1.60 3500u {vdd} 4700u {vdd} 4800u 1.72 5000u 1.72
 + 5050u 1.69 {fall_from} 1.69 {run_end} 1.57)
-vclk clk_src 0 pulse(0 {vdd} {clock_start} 20n 20n 4.98u 10u 60)
+{clock}
 rclk clk_src clk 1k
 ven en_src 0 pwl(0 0 {start} 0 {start_edge} {vdd})
 ren en_src en 10k
@@ -84,21 +85,27 @@ def cosim_wrapper(folder):
     return wrapper
 
 
-def stimulus():
+CLOCK = "vclk clk_src 0 pulse(0 {vdd} {clock_start} 20n 20n 4.98u 10u 60)"
+# The held code needs no clock, and CLK may stop once CAL_DONE is high. Both clocks are at 0 V until
+# after the signature, so the two decks still step alike up to it.
+STOPPED_CLOCK = "vclk clk_src 0 0"
+
+
+def stimulus(clock=CLOCK):
     places = {"{dut}": str(ROOT / "benches/dut.spice"), "{start}": f"{START:g}", "{start_edge}": f"{START + 100e-9:g}",
               "{sweep_start}": f"{SWEEP_START:g}", "{sweep_end}": f"{SWEEP_END:g}", "{fall_from}": f"{FALL_FROM:g}", "{run_end}": f"{RUN_END:g}",
               "{clock_start}": f"{START - 50e-6:g}"}
-    text = STIMULUS
+    text = STIMULUS.replace("{clock}", clock)
     for mark, value in places.items():
         text = text.replace(mark, value)
     return text
 
 
-def deck(title, header, netlist, logic, vdd, control, params=""):
+def deck(title, header, netlist, logic, vdd, control, params="", clock=CLOCK):
     saved = ".save v(vdd) v(rst_n) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.vref) v(xdut.inp) v(xdut.inm) v(xdut.good)"
     return "\n".join([
         title, f".include {header}", f".include {netlist}", f".include {ROOT / 'top/irotrip.spice'}", f".include {logic}",
-        f".param vdd={vdd}", params, stimulus(), saved, ".control", control, ".endc", ".end", ""])
+        f".param vdd={vdd}", params, stimulus(clock), saved, ".control", control, ".endc", ".end", ""])
 
 
 def calibration_deck(header, netlist, logic, vdd):
@@ -110,13 +117,13 @@ def calibration_deck(header, netlist, logic, vdd):
 
 
 def hold_deck(header, netlist, logic, vdd, temperature, code):
-    control = f"option temp=27\ntran 0.1u {SIGNATURE_END + 50e-6:g} 0 {SIGNATURE_STEP}\n" + SIGNATURE
+    control = f"option temp=27\noption trtol={SIGNATURE_TRTOL}\ntran 0.1u {SIGNATURE_END + 50e-6:g} 0 {SIGNATURE_STEP}\n" + SIGNATURE
     # The long segment integrates with gear: at a slow decision with 50 us steps, trapezoidal integration
     # rang on the reset output from one step to the next, and one such spike counted as two more edges.
-    control += f"option temp={temperature:g}\noption method=gear\ntran 0.1u {RUN_END:g} 0 50u\n"
+    control += f"option temp={temperature:g}\noption trtol=7\noption method=gear\ntran 0.1u {RUN_END:g} 0 50u\n"
     control += "set wr_singlescale\nset wr_vecnames\nwrdata hold.data v(vdd) v(rst_n)\n"
     return deck(f"* trip: code {code} held at {temperature:g} C", header, netlist, logic, vdd, control,
-                f".param held_code={code} held_at={START:g}")
+                f".param held_code={code} held_at={START:g}", STOPPED_CLOCK)
 
 
 def values(text, names, what):

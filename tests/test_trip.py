@@ -40,8 +40,10 @@ def test_signature_difference_takes_the_larger_in_either_order():
 def test_both_decks_share_the_netlist():
     first = calibration_deck("h.spice", "n.spice", "cosim.spice", 1.8).split("\n")
     second = hold_deck("h.spice", "n.spice", "held.spice", 1.8, 70, 21).split("\n")
-    elements = lambda lines: [line for line in lines if line[:1] in ("v", "r", "c", "x")]
+    elements = lambda lines: [line for line in lines if line[:1] in ("v", "r", "c", "x") and not line.startswith("vclk")]
     assert elements(first) == elements(second)
+    assert "vclk clk_src 0 pulse(0 {vdd} 0.00395 20n 20n 4.98u 10u 60)" in first and "vclk clk_src 0 0" in second
+    assert second.index("option trtol=1") < second.index("option temp=70") < second.index("option trtol=7")
     assert ".include cosim.spice" in first and ".include cosim.spice" not in second
     assert ".include held.spice" in second and ".param held_code=21 held_at=0.004" in second
     assert ".temp 27" in first
