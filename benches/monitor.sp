@@ -26,7 +26,7 @@ rcal cal_src vcal 10k
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1u 152.15m 0 20u
+tran 1u 152.15m 0 50u
 wrdata monitor.data v(vdd) v(rst_n) v(cal_done) v(en) v(clk) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.bias_ok)
 .endc
 .end
