@@ -16,9 +16,10 @@ rcal cal_src vcal 10k
 
 .save v(vdd) v(rst_n)
 .control
-tran 0.1u 1.5m 0 2u
-meas tran rst_peak max v(rst_n) from=10u to=1.5m
-meas tran supply find v(vdd) at=1.4m
+* One millisecond holds the power-up and two whole searches, each ended by a failed check.
+tran 0.1u 1.0m 0 2u
+meas tran rst_peak max v(rst_n) from=10u to=1.0m
+meas tran supply find v(vdd) at=0.99m
 let reset_peak_ratio = rst_peak / supply
 print reset_peak_ratio
 .endc
