@@ -29,7 +29,7 @@ rcal cal_src vcal 10k
 
 .save v(vdd) v(rst_n) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 .control
-tran 0.1u 66m 0 20u
+tran 0.1u 66m 0 50u
 
 * LEVELS AGAINST HALF THE SUPPLY
 let half = v(vdd) / 2

@@ -19,7 +19,7 @@ rcal cal_src vcal 10k
 
 .save v(vdd) v(rst_n) v(cal_done)
 .control
-tran 0.1u 72.2m 0 20u
+tran 0.1u 72.2m 0 50u
 meas tran calibrated_at when v(cal_done)=0.8 rise=1
 meas tran trip_fall_v find v(vdd) when v(rst_n)=0.8 fall=1 from=2200u
 .endc
