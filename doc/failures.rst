@@ -338,3 +338,11 @@ Bias settling read 383 us on the ramp bench
   The probe that copies the bias unit current also carries the displacement current of its gate
   capacitance at every logic edge, nanosecond spikes of several nA. The measurement now takes a 2 us
   running mean of the probe current, and the bias settles in about 9 us.
+
+Trip bench signature steps set by trtol, not by the step size
+  The two decks' flips came apart because the d_cosim deck's XSPICE devices lower trtol to 1 and the
+  held deck, which has none, kept 7. With trtol set to 1 in the held deck's 27 C segment, both decks
+  flip at the same time point with 2, 5 and 10 us maximum steps (trip bench at tt, 0 C, single runs,
+  divider and comparator extracted). The signature segment now takes 10 us steps, the held deck stops
+  its clock, since the held code needs none, and the calibration deck ends 5 cycles after the search.
+  One trip run fell from 100 s to about 40 s of CPU time with the same kept code and falling trip.
