@@ -346,3 +346,19 @@ Trip bench signature steps set by trtol, not by the step size
   divider and comparator extracted). The signature segment now takes 10 us steps, the held deck stops
   its clock, since the held code needs none, and the calibration deck ends 5 cycles after the search.
   One trip run fell from 100 s to about 40 s of CPU time with the same kept code and falling trip.
+
+Comparator offset beyond 5 mV on the extracted comparator, three sizings
+  The extracted comparator's offset is 5.54 mV (mean plus 3 sigma of 8 samples at tt, whole run),
+  and its shift between the two tail currents -0.38 mV against 0.3 mV. Three sizings were run on the
+  extracted comparator, each with comparator_dc at tt and 8 samples:
+
+  - Mirror length 12 to 20 um: offset -4.75 to 3.53 mV (met) and input load 81.0 fF, but the shift
+    grew to 0.53 mV, and the resolution at ss_cold (comparator_tran) went from 14.7 to 17.1 us against
+    15 us, since the mirror's gate area is the pole at dio.
+  - Mirror length 16 um: resolution 16.0 us at ss_cold.
+  - Pair width 6 to 7 um: offset -4.59 to 4.74 mV and shift -0.26 to 0.26 mV (both met), but the
+    load into inm rose from 81.0 to 91.6 fF against 81.7 fF at tt and 79 fF at ss_cold.
+
+  The pair's area sets the offset against the load on the reference, and the mirror's area sets it
+  against the resolution at ss_cold, and the drawn comparator sits at both of those limits. The
+  drawing stays as it was.
