@@ -355,7 +355,7 @@ Comparator offset beyond 5 mV on the extracted comparator, three sizings
   - Mirror length 12 to 20 um: offset -4.75 to 3.53 mV (met) and input load 81.0 fF, but the shift
     grew to 0.53 mV, and the resolution at ss_cold (comparator_tran) went from 14.7 to 17.1 us against
     15 us, since the mirror's gate area is the pole at dio.
-  - Mirror length 16 um: resolution 16.0 us at ss_cold.
+  - Mirror length 16 um: resolution 16.0 us at ss_cold (comparator_tran only; its offset was not run).
   - Pair width 6 to 7 um: offset -4.59 to 4.74 mV and shift -0.26 to 0.26 mV (both met), but the
     load into inm rose from 81.0 to 91.6 fF against 81.7 fF at tt and 79 fF at ss_cold.
 
