@@ -7,9 +7,9 @@ CTRL_PORTS = clk por_n en bias_ok good trim0 trim1 trim2 trim3 trim4 cal_mode hy
 export PDK_ROOT
 export TMPDIR = /tmp
 
-.PHONY: all logic netlist layout layout-png logic-test setup sim test crossings
+.PHONY: all logic netlist layout layout-png logic-test setup sim test crossings model records
 
-all: logic netlist layout
+all: logic netlist layout model
 
 logic: build/irotrip_ctrl.vvp
 
@@ -43,6 +43,13 @@ logic-test: build/irotrip_ctrl_tb.vvp
 build/irotrip_ctrl_tb.vvp: tests/logic/irotrip_ctrl_tb.sv rtl/irotrip_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -s irotrip_ctrl_tb -o $@ $^
+
+# VERILOG-A MODEL
+model: build/irotrip.osdi
+
+build/irotrip.osdi: model/irotrip.va
+	mkdir -p build
+	openvaf $< -o $@
 
 # SET-UP, WHOLE-MONITOR RUN AND TESTS
 setup:
