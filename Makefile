@@ -59,6 +59,11 @@ setup:
 crossings: setup all
 	$(PYTHON) crossings/run.py
 
+# Outside CI: the falling trip at every held code on the model and the transistors, and power-up ramps of
+# 1, 10 and 100 ms on the model, recorded in doc/records.rst. The code record runs two ngspice at once.
+records: setup all
+	$(PYTHON) records/run.py
+
 sim: setup all
 	signoff sim signoff/irotrip.toml monitor --corner tt --out build/sim/monitor
 	$(PYTHON) -m measure.plot build/sim/monitor/spec/monitor/tt/monitor.data doc/monitor_tt.png

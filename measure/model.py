@@ -20,6 +20,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CODES = 32
 
 FIT_TOLERANCE = 0.1  # largest relative error of a fitted decision time
+RESET_FROM_V = 0.9  # reset must be low from this supply up
 
 
 class BenchError(Exception):
@@ -226,6 +227,73 @@ def model_comparator(folder, card, vdd):
     return sweep_trips(read(folder / "sweep.data", ["time", "v(vdd)", "v(good)"]))
 
 
+# POWER-UP RAMP
+# The supply rises from 0 V in the ramp's time with EN tied to it, as in the ramp bench, and the clock runs
+# until 1 ms after the ramp. The supply then steps to 1.69 V and falls at 2 mV/ms to 1.55 V.
+RAMP_HOLD = 1e-3
+RAMP_FALL = (1.69, 1.55)
+RAMP_STIMULUS = """
+* SUPPLY AND CHIP SIDE
+vsupply vdd 0 pwl(0 0 {tramp} {vdd} {hold_end} {vdd} {fall_from} {fall_high} {fall_end} {fall_low})
+ren vdd en 100k
+vclk clk_src 0 pulse(0 {vdd} 0 20n 20n 4.98u 10u {cycles})
+rclk clk_src clk 1k
+vcal cal_src 0 0.54
+rcal cal_src vcal 10k
+
+* MONITOR
+.include {dut}
+"""
+
+
+def ramp_times(tramp):
+    """End of the clocked hold, start and end of the slow fall."""
+    hold_end = tramp + RAMP_HOLD
+    fall_from = hold_end + 100e-6
+    return hold_end, fall_from, fall_from + (RAMP_FALL[0] - RAMP_FALL[1]) / 2.0
+
+
+def ramp_deck(card, logic, vdd, tramp):
+    hold_end, fall_from, fall_end = ramp_times(tramp)
+    places = {"{tramp}": f"{tramp:g}", "{hold_end}": f"{hold_end:g}", "{fall_from}": f"{fall_from:g}", "{fall_end}": f"{fall_end:g}",
+              "{fall_high}": f"{RAMP_FALL[0]:g}", "{fall_low}": f"{RAMP_FALL[1]:g}", "{cycles}": f"{round(hold_end / 10e-6)}",
+              "{dut}": str(ROOT / "benches/dut.spice")}
+    stimulus = RAMP_STIMULUS
+    for mark, value in places.items():
+        stimulus = stimulus.replace(mark, value)
+    control = f"option method=gear\ntran 0.1u {fall_end:g} 0 50u\nset wr_singlescale\nset wr_vecnames\n"
+    control += "wrdata ramp.data v(vdd) v(rst_n) v(cal_done) v(clk) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)\n"
+    saved = ".save v(vdd) v(rst_n) v(cal_done) v(clk) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)"
+    return "\n".join([f"* model: power-up in {tramp:g} s", f".include {MODEL_TOP}", f".include {logic}", card, f".param vdd={vdd}",
+                       stimulus, saved, ".control", f"pre_osdi {OSDI}", control, ".endc", ".end", ""])
+
+
+def ramp_figures(columns, tramp):
+    """Search code, cycles from the supply passing 1.2 V to CAL_DONE, reset level before CAL_DONE, and the falling trip."""
+    time, vdd = columns["time"], columns["v(vdd)"]
+    found = {}
+    done = crossings(time, columns["v(cal_done)"] - vdd / 2, 0, "rise")
+    hold_end, fall_from, _ = ramp_times(tramp)
+    if not done or done[0] > hold_end:
+        return {"calibrated": 0}
+    found["calibrated"] = 1
+    found["cal_done_ms"] = done[0] * 1e3
+    found["search_code"] = code_of([np.interp(done[0] + 5e-6, time, columns[f"v(trim{bit})"]) for bit in range(5)],
+                                   float(np.interp(done[0] + 5e-6, time, vdd)))
+    window = (vdd >= RESET_FROM_V) & (time <= done[0])
+    found["reset_peak_ratio"] = float(np.max(columns["v(rst_n)"][window] / vdd[window])) if window.any() else 0.0
+    found["fall_edges"], found["trip_fall_v"] = trip.falling_trip(columns, fall_from)
+    return found
+
+
+def model_ramp(folder, card, vdd, tramp, name="ramp"):
+    path = folder / f"{name}.sp"
+    path.write_text(ramp_deck(card, trip.cosim_wrapper(folder), vdd, tramp).replace("wrdata ramp.data", f"wrdata {name}.data"))
+    simulate(path, f"the model's {tramp:g} s ramp deck")
+    names = ["time", "v(vdd)", "v(rst_n)", "v(cal_done)"] + [f"v(trim{bit})" for bit in range(5)]
+    return ramp_figures(read(folder / f"{name}.data", names), tramp)
+
+
 def block_parameters(folder, header, netlist, parts=("reference", "divider", "comparator")):
     parameters = {}
     if "reference" in parts:
@@ -257,6 +325,13 @@ def comparator_main(folder, header, netlist, vdd):
     print(f"model_hysteresis_mv = {(rising - falling) / 3 * 1e3:.4g}")
 
 
+def ramp_main(folder, header, netlist, vdd, tramp=100e-3):
+    card = model_card(block_parameters(folder, header, netlist))
+    found = model_ramp(folder, card, vdd, tramp)
+    for name in ("calibrated", "cal_done_ms", "search_code", "reset_peak_ratio", "fall_edges", "trip_fall_v"):
+        print(f"{name} = {found.get(name, math.nan):.6g}")
+
+
 def main(arguments):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -265,6 +340,8 @@ def main(arguments):
         raise BenchError(f"{OSDI} is missing: run make model")
     if arguments == ["comparator"]:
         return comparator_main(folder, header, netlist, vdd)
+    if arguments == ["ramp"]:
+        return ramp_main(folder, header, netlist, vdd)
     if arguments:
         raise BenchError(f"unknown arguments {arguments}")
 

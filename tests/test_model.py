@@ -172,3 +172,43 @@ def test_sweep_trips_refuse_chatter_or_no_edge():
     stuck["v(good)"] = stuck["v(vdd)"]
     with pytest.raises(MeasureError):
         sweep_trips(stuck)
+
+
+# POWER-UP RAMP
+def ramp_run(code=14, done_at=92e-3, trip_v=1.6204, leak=0.0):
+    from measure.model import ramp_times
+    hold_end, fall_from, fall_end = ramp_times(100e-3)
+    time = np.arange(0, fall_end, 10e-6)
+    vdd = np.where(time < 100e-3, 1.8 * time / 100e-3, 1.8)
+    vdd = np.where(time > fall_from, 1.69 - (time - fall_from) * 2.0, vdd)
+    vdd = np.where((time > hold_end) & (time <= fall_from), 1.8 - (time - hold_end) / 100e-6 * 0.11, vdd)
+    done = time > done_at
+    columns = {"time": time, "v(vdd)": vdd, "v(cal_done)": done * vdd, "v(rst_n)": (done & (vdd > trip_v)) * vdd + leak * vdd}
+    for bit in range(5):
+        columns[f"v(trim{bit})"] = done * vdd * ((code >> bit) & 1)
+    return columns
+
+
+def test_ramp_figures_read_code_trip_and_reset_level():
+    from measure.model import ramp_figures
+    found = ramp_figures(ramp_run(), 100e-3)
+    assert found["calibrated"] == 1 and found["search_code"] == 14
+    assert found["cal_done_ms"] == pytest.approx(92, abs=0.02)
+    assert found["fall_edges"] == 1 and found["trip_fall_v"] == pytest.approx(1.6204, abs=1e-4)
+    assert found["reset_peak_ratio"] == 0
+    found = ramp_figures(ramp_run(code=17, trip_v=1.6400, leak=0.2), 100e-3)
+    assert found["search_code"] == 17 and found["trip_fall_v"] == pytest.approx(1.64, abs=1e-4)
+    assert found["reset_peak_ratio"] == pytest.approx(0.2)
+
+
+def test_ramp_figures_without_calibration():
+    from measure.model import ramp_figures
+    assert ramp_figures(ramp_run(done_at=1.0), 100e-3) == {"calibrated": 0}
+
+
+def test_ramp_deck_fills_every_place():
+    from measure.model import ramp_deck
+    text = ramp_deck(".model irotrip_core irotrip_model", "/l/cosim.spice", 1.8, 10e-3)
+    assert "{" not in text.replace("{vdd}", "")
+    assert "vsupply vdd 0 pwl(0 0 0.01 {vdd} 0.011 {vdd} 0.0111 1.69 0.0811 1.55)" in text
+    assert "pulse(0 {vdd} 0 20n 20n 4.98u 10u 1100)" in text
