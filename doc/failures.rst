@@ -338,3 +338,21 @@ Bias settling read 383 us on the ramp bench
   The probe that copies the bias unit current also carries the displacement current of its gate
   capacitance at every logic edge, nanosecond spikes of several nA. The measurement now takes a 2 us
   running mean of the probe current, and the bias settles in about 9 us.
+
+Verilog-A model
+---------------
+
+Model's decision times out of reach of a tanh stage and a plain lag
+  The extracted comparator at tt resolved 0.45, 4.5 and 30 mV in the search in 11.2, 3.55 and 1.3 us,
+  a ratio of 3.2 between the first two. A lag whose input is a tanh bounded by the output's swing
+  gives at most 2.1 for those overdrives, because its time only grows as the logarithm of one over
+  the overdrive. The lag's drive is now gain x scale x tanh(overdrive / scale), well beyond the rails,
+  and its state stops at -1 and +1 as the first stage's output does, so a small overdrive integrates
+  for a time close to its inverse. The three times fit within 0.1% (model bench, tt).
+
+Model fell 1 mV above the transistors
+  The model's output stage switched over 0.02 of the lag's state, 0.11 mV at the input with a gain of
+  177 per volt. The hysteresis feeds back through that stage, and with 9.6 mV of it the loop gain
+  reached one 0.3 mV before the trip, so the model fell at 1.62135 V against the transistors'
+  1.62035 V (model bench at tt, then its hold deck again by hand). The output stage now switches over
+  0.001 of the state, and the model falls at 1.6204 V.

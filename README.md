@@ -89,7 +89,7 @@ row names:
 | Whole monitor detects a falling supply | 1.58 to 1.66 V | 1.6172 to 1.6268 V | every corner | met |
 | Logic testbench failures (Icarus) | 0 | 0 | | met |
 | Unknown logic outputs after reset (Icarus) | 0 | 0 | | met |
-| Model against transistors on the trimmed trip | at most 10 mV | | | not built |
+| Model against transistors on the trimmed trip | at most 10 mV | 0.08 mV (code 14) | tt, from `signoff sim` of the model bench, not yet from a whole run | met |
 | Flow violations and slack at slow and fast corners | 0, at least 0 ns | | | not built |
 | Untrimmed trip sigma, 20 samples (stretch) | at most 40 mV | 6.3 mV | tt | met |
 | Monitor-mode current (stretch) | at most 120 nA | 82.9 nA | tt | met |
@@ -124,8 +124,8 @@ one of its 40 cycles (see the design review, H2).
 The plot is written by `make sim` from the monitor bench at tt, with the divider and the comparator
 extracted.
 
-The model, the flow and the datasheet are not built yet. `signoff/pending` lists them with every row
-that is not met.
+The flow and the datasheet are not built yet. `signoff/pending` lists them with every row that is not
+met. The Verilog-A model, its parameters and its agreement with the transistors are in doc/model.rst.
 
 ## Use
 
@@ -138,7 +138,7 @@ make test   # pytest on the measurement code, then the whole sign-off
 
 `make test` is what CI runs (`.ci/run`, which installs the Debian packages first). Both make targets install the Python packages.
 The project needs these tools on the machine: the sign-off command `signoff`, ngspice 45 with d_cosim,
-Icarus Verilog 13, Yosys with read_slang, the SKY130 kit under `$PDK_ROOT`, and Python 3.11 with
+Icarus Verilog 13, OpenVAF, Yosys with read_slang, the SKY130 kit under `$PDK_ROOT`, and Python 3.11 with
 numpy, scipy, pytest and matplotlib (installed by the make targets). Every package named in the
 specification is served.
 
@@ -162,5 +162,7 @@ time. The CI record before the preset, on 2 cores, took 2870 s, about 96 core-mi
 | `measure/` | Measurement code for the benches, tested in `tests/` |
 | `signoff/` | The sign-off configurations (whole monitor, drawn divider, drawn comparator), the block rows under `signoff/blocks/`, the locked limits and the pending list |
 | `crossings/` | Each block's shortest bench at the crossings of the ranges (`make crossings`, outside CI) |
+| `model/` | The Verilog-A model (`make model`), its top level and the control blocks of its block decks (doc/model.rst) |
+| `records/` | The falling trip at every held code and power-up ramps on the model (`make records`, outside CI, doc/records.rst) |
 | `tests/` | pytest cases, the logic testbench and the planted faults under `tests/faults/` |
-| `doc/` | Design review, design failures, crossings and plots |
+| `doc/` | Design review, design failures, crossings, the model, the long records and plots |
