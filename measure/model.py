@@ -191,7 +191,8 @@ def model_hold(folder, card, vdd, code, name="model_hold"):
 
 
 # The supply falls through the falling trip and rises through the rising one at the trip bench's 2 mV/ms, with
-# code 16 held in monitor mode. The trips lie at about 1.63 and 1.66 V with the typical table.
+# code 16 held in monitor mode. This deck keeps the model's default reference table, so the trips lie near
+# 1.62 and 1.65 V at every corner and only the comparator's parameters move them.
 SWEEP = "pwl(0 0 10u {vdd} 100u {vdd} 200u 1.70 75.2m 1.55 175.2m 1.75)"
 SWEEP_FALL = (200e-6, 75.2e-3)
 SWEEP_RISE = (75.2e-3, 175.2e-3)
