@@ -7,9 +7,9 @@ CTRL_PORTS = clk por_n en bias_ok good trim0 trim1 trim2 trim3 trim4 cal_mode hy
 export PDK_ROOT
 export TMPDIR = /tmp
 
-.PHONY: all logic netlist layout layout-png logic-test setup sim test crossings
+.PHONY: all logic netlist layout layout-png logic-test setup sim test crossings model records
 
-all: logic netlist layout
+all: logic netlist layout model
 
 logic: build/irotrip_ctrl.vvp
 
@@ -44,6 +44,13 @@ build/irotrip_ctrl_tb.vvp: tests/logic/irotrip_ctrl_tb.sv rtl/irotrip_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -s irotrip_ctrl_tb -o $@ $^
 
+# VERILOG-A MODEL
+model: build/irotrip.osdi
+
+build/irotrip.osdi: model/irotrip.va
+	mkdir -p build
+	openvaf $< -o $@
+
 # SET-UP, WHOLE-MONITOR RUN AND TESTS
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore numpy scipy pytest matplotlib
@@ -51,6 +58,11 @@ setup:
 # Outside CI: each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst.
 crossings: setup all
 	$(PYTHON) crossings/run.py
+
+# Outside CI: the falling trip at every held code on the model and the transistors, and power-up ramps of
+# 1, 10 and 100 ms on the model, recorded in doc/records.rst. The code record runs two ngspice at once.
+records: setup all
+	$(PYTHON) records/run.py
 
 sim: setup all
 	signoff sim signoff/irotrip.toml monitor --corner tt --out build/sim/monitor
