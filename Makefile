@@ -7,7 +7,7 @@ CTRL_PORTS = clk por_n en bias_ok good trim0 trim1 trim2 trim3 trim4 cal_mode hy
 export PDK_ROOT
 export TMPDIR = /tmp
 
-.PHONY: all logic netlist layout layout-png logic-test setup sim test crossings
+.PHONY: all logic netlist layout layout-png logic-test setup sim test crossings datasheet datasheet-plots
 
 all: logic netlist layout
 
@@ -51,6 +51,16 @@ setup:
 # Outside CI: each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst.
 crossings: setup all
 	$(PYTHON) crossings/run.py
+
+# DATASHEET
+# Outside CI: the datasheet's runs write doc/datasheet_figures.csv, and the plots doc/datasheet_*.png.
+# The runs take about 70 core-minutes, two simulations at a time.
+datasheet: setup all
+	$(PYTHON) datasheet/run.py --cores 2
+	$(PYTHON) doc/datasheet_plots.py
+
+datasheet-plots: setup
+	$(PYTHON) doc/datasheet_plots.py
 
 sim: setup all
 	signoff sim signoff/irotrip.toml monitor --corner tt --out build/sim/monitor

@@ -1,0 +1,169 @@
+"""Runs the datasheet's simulations through signoff sim and writes every figure, with its run, to doc/datasheet_figures.csv."""
+
+import argparse
+import csv
+from concurrent.futures import ThreadPoolExecutor
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "datasheet/datasheet.toml"
+MONITOR_CONFIG = "signoff/irotrip.toml"
+OUT = Path("build/datasheet")
+CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNER_TEMPERATURE = {"tt": 27, "ss_cold": 0, "ff_hot": 70}
+NETLIST = "divider and comparator extracted, other cells schematic"
+STAGES = ("trips", "mismatch", "supply", "delay", "glitch", "noise", "ramp", "area")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan"
+FIGURE = re.compile(rf"(?m)^([a-z][a-z0-9_.]*) = ({NUMBER})\s*$")
+
+
+class RunError(Exception):
+    """A run did not finish, or left a figure out."""
+
+
+def figures(text):
+    """Every 'name = number' line of a bench's own output; nan stays nan."""
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def run_folders(out, bench):
+    """Each run's folder under out, with its corner, conditions and sample (0 for the nominal run), from signoff's folder names."""
+    found = []
+    for folder in sorted((out / "spec" / bench).glob("*")):
+        if not folder.is_dir():
+            continue
+        corner = next((name for name in sorted(CORNERS, key=len, reverse=True) if re.match(rf"{name}(_|$)", folder.name)), None)
+        if corner is None:
+            raise RunError(f"{folder} names no corner")
+        rest = folder.name[len(corner):].lstrip("_")
+        sample = re.search(r"(?:^|_)sample_(\d+)$", rest)
+        conditions = rest[:sample.start()] if sample else rest
+        found.append((folder, corner, conditions or "-", int(sample[1]) if sample else 0))
+    if not found:
+        raise RunError(f"{out} holds no run of {bench}")
+    return found
+
+
+def signoff_sim(config, bench, out, corners, samples=0, at=(), cores=2):
+    command = ["signoff", "sim", config, bench, "--corner", ",".join(corners), "--samples", str(samples), "-j", str(cores), "--out", str(out)]
+    for name, value in at:
+        command += ["--at", f"{name}={value}"]
+    print(" ".join(command), flush=True)
+    done = subprocess.run(command, capture_output=True, text=True)
+    (ROOT / out).mkdir(parents=True, exist_ok=True)
+    (ROOT / out / "signoff_sim.log").write_text(done.stdout + done.stderr)
+    print(done.stdout.strip(), flush=True)
+    # A missed row exits with 1 too; a run that never reached its closing line is a failure.
+    if "Not a sign-off." not in done.stdout + done.stderr:
+        raise RunError(f"{' '.join(command)} did not finish: {done.stderr.strip()[-400:]}")
+    return " ".join(command)
+
+
+def collect(rows, out, bench, command, logs=("command.log",), expect=()):
+    """Replaces the rows of earlier runs in out by the figures of this one."""
+    rows[:] = [row for row in rows if not row["run"].startswith(out.as_posix() + "/")]
+    for folder, corner, conditions, sample in run_folders(ROOT / out, bench):
+        text = "".join((folder / log).read_text() for log in logs if (folder / log).is_file())
+        found = figures(text)
+        missing = [name for name in expect if name not in found]
+        if missing:
+            raise RunError(f"{folder} printed no {', '.join(missing)}")
+        for name, value in found.items():
+            rows.append({"run": folder.relative_to(ROOT).as_posix(), "bench": bench, "corner": corner, "conditions": conditions,
+                         "sample": sample, "figure": name, "value": value, "netlist": NETLIST, "command": command})
+
+
+def nominal(rows, bench, corner, name):
+    values = [row["value"] for row in rows if row["bench"] == bench and row["corner"] == corner and row["sample"] == 0 and row["figure"] == name]
+    if len(values) != 1 or values[0] != values[0]:
+        raise RunError(f"no single nominal {bench}.{name} at {corner}: {values}")
+    return values[0]
+
+
+def read_rows(path):
+    if not path.is_file():
+        return []
+    with path.open() as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    return [dict(row, sample=int(row["sample"]), value=float(row["value"])) for row in csv.DictReader(lines)]
+
+
+def write_rows(path, rows):
+    with path.open("w", newline="") as handle:
+        handle.write("# Written by make datasheet (datasheet/run.py) from the runs that it names.\n")
+        writer = csv.DictWriter(handle, ["bench", "corner", "conditions", "sample", "figure", "value", "netlist", "run", "command"],
+                                lineterminator="\n")
+        writer.writeheader()
+        for row in sorted(rows, key=lambda row: (row["bench"], row["corner"], row["conditions"], row["sample"], row["figure"])):
+            writer.writerow({**row, "value": f"{row['value']:.6g}"})
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--stages", default=",".join(STAGES), help="some of " + ", ".join(STAGES))
+    parser.add_argument("--mismatch-corners", default="tt", help="corners of the 8-sample trip runs")
+    parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--figures", default="doc/datasheet_figures.csv")
+    args = parser.parse_args()
+    os.chdir(ROOT)
+    stages = args.stages.split(",")
+    unknown = [stage for stage in stages if stage not in STAGES]
+    if unknown:
+        sys.exit(f"datasheet: no stage {', '.join(unknown)}")
+
+    # The figures of runs not repeated this time stay, so the stages can run one at a time.
+    path = ROOT / args.figures
+    rows = read_rows(path)
+    trip_names = ["kept_code"] + [f"{kind}_{temperature}c" for kind in ("fall_v", "rise_v") for temperature in (0, 27, 70)]
+
+    if "trips" in stages:
+        out = OUT / "trips_nominal"
+        collect(rows, out, "trips", signoff_sim(CONFIG, "trips", out, CORNERS, cores=args.cores), expect=trip_names)
+    if "mismatch" in stages:
+        out = OUT / "trips_mismatch"
+        corners = args.mismatch_corners.split(",")
+        collect(rows, out, "trips", signoff_sim(CONFIG, "trips", out, corners, samples=8, cores=args.cores), expect=["kept_code"])
+
+    def held(corner):
+        code = int(nominal(rows, "trips", corner, "kept_code"))
+        fall = nominal(rows, "trips", corner, f"fall_v_{CORNER_TEMPERATURE[corner]}c")
+        return [("held_code", code), ("fall_v", f"{fall:.5f}")]
+
+    plans = {"supply": ("supply_current", CORNERS, ["idd_na_1v80"]), "delay": ("delay", ("tt", "ss_cold"), ["delay_us_5mv"]),
+             "glitch": ("glitch", ("tt", "ss_cold"), ["shortest_us_1v50"]), "noise": ("noise", CORNERS, ["trip_noise_uv_from_1hz"])}
+    # Each corner holds its own code, so each is its own signoff sim, and they run side by side on one core each.
+    jobs = [(bench, corner, expect) for stage, (bench, corners, expect) in plans.items() if stage in stages for corner in corners]
+    with ThreadPoolExecutor(max_workers=args.cores) as pool:
+        commands = list(pool.map(lambda job: signoff_sim(CONFIG, job[0], OUT / f"{job[0]}_{job[1]}", [job[1]], at=held(job[1]), cores=1), jobs))
+    for (bench, corner, expect), command in zip(jobs, commands):
+        collect(rows, OUT / f"{bench}_{corner}", bench, command, expect=expect)
+
+    if "ramp" in stages:
+        out = OUT / "ramp"
+        command = signoff_sim(MONITOR_CONFIG, "ramp", out, CORNERS, cores=args.cores)
+        collect(rows, out, "ramp", command, logs=("post.log",), expect=["bias_settle_us", "reset_peak_ratio", "calibrated"])
+
+    if "area" in stages:
+        python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+        command = [python, "measure/area.py", "build/layout/irotrip_divider.gds", "build/layout/irotrip_comparator.gds"]
+        done = subprocess.run(command, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise RunError(f"{' '.join(command)} failed: {done.stderr.strip()}")
+        rows[:] = [row for row in rows if row["bench"] != "area"]
+        for name, value in figures(done.stdout).items():
+            rows.append({"run": "build/layout", "bench": "area", "corner": "-", "conditions": "-", "sample": 0, "figure": name,
+                         "value": value, "netlist": "drawn layout", "command": " ".join(["$PYTHON_EXE", *command[1:]])})
+
+    write_rows(path, rows)
+    print(f"wrote {args.figures}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RunError as error:
+        sys.exit(f"datasheet: {error}")
