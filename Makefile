@@ -53,14 +53,15 @@ crossings: setup all
 	$(PYTHON) crossings/run.py
 
 # DATASHEET
-# Outside CI: the datasheet's runs write doc/datasheet_figures.csv, and the plots doc/datasheet_*.png.
-# The runs take about 70 core-minutes, two simulations at a time.
+# Outside CI: the datasheet's runs write doc/datasheet_figures.csv, then its plots doc/datasheet_*.png and
+# its draft table doc/datasheet_table.md. The runs take about 70 core-minutes, two simulations at a time.
 datasheet: setup all
 	$(PYTHON) datasheet/run.py --cores 2
-	$(PYTHON) doc/datasheet_plots.py
+	$(MAKE) datasheet-plots
 
 datasheet-plots: setup
 	$(PYTHON) doc/datasheet_plots.py
+	$(PYTHON) datasheet/table.py
 
 sim: setup all
 	signoff sim signoff/irotrip.toml monitor --corner tt --out build/sim/monitor

@@ -10,6 +10,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure import delay, glitch, noise, startup, supply_current  # noqa: E402
+from measure.waves import MeasureError, read  # noqa: E402
 CONFIG = "datasheet/datasheet.toml"
 MONITOR_CONFIG = "signoff/irotrip.toml"
 OUT = Path("build/datasheet")
@@ -48,19 +51,28 @@ def run_folders(out, bench):
     return found
 
 
-def signoff_sim(config, bench, out, corners, samples=0, at=(), cores=2):
+def sim_command(config, bench, out, corners, samples=0, at=(), cores=2):
     command = ["signoff", "sim", config, bench, "--corner", ",".join(corners), "--samples", str(samples), "-j", str(cores), "--out", str(out)]
     for name, value in at:
         command += ["--at", f"{name}={value}"]
-    print(" ".join(command), flush=True)
+    return command
+
+
+def signoff_sim(command, simulate=True):
+    """Runs a signoff sim command, unless the figures are only collected again; gives the command as text."""
+    text = " ".join(command)
+    if not simulate:
+        return text
+    print(text, flush=True)
     done = subprocess.run(command, capture_output=True, text=True)
-    (ROOT / out).mkdir(parents=True, exist_ok=True)
-    (ROOT / out / "signoff_sim.log").write_text(done.stdout + done.stderr)
+    out = ROOT / command[command.index("--out") + 1]
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "signoff_sim.log").write_text(done.stdout + done.stderr)
     print(done.stdout.strip(), flush=True)
     # A missed row exits with 1 too; a run that never reached its closing line is a failure.
     if "Not a sign-off." not in done.stdout + done.stderr:
-        raise RunError(f"{' '.join(command)} did not finish: {done.stderr.strip()[-400:]}")
-    return " ".join(command)
+        raise RunError(f"{text} did not finish: {done.stderr.strip()[-400:]}")
+    return text
 
 
 def collect(rows, out, bench, command, logs=("command.log",), expect=()):
@@ -105,9 +117,11 @@ def write_rows(path, rows):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--stages", default=",".join(STAGES), help="some of " + ", ".join(STAGES))
-    parser.add_argument("--mismatch-corners", default="tt", help="corners of the 8-sample trip runs")
+    parser.add_argument("--mismatch-corners", default="tt", help="corners of the trip runs with mismatch")
+    parser.add_argument("--mismatch-samples", type=int, default=8)
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--figures", default="doc/datasheet_figures.csv")
+    parser.add_argument("--collect-only", action="store_true", help="read the figures of runs already made, and simulate nothing")
     args = parser.parse_args()
     os.chdir(ROOT)
     stages = args.stages.split(",")
@@ -115,51 +129,78 @@ def main():
     if unknown:
         sys.exit(f"datasheet: no stage {', '.join(unknown)}")
 
-    # The figures of runs not repeated this time stay, so the stages can run one at a time.
+    # The figures of runs not repeated this time stay while their folders do, so the stages can run one at a time.
     path = ROOT / args.figures
-    rows = read_rows(path)
+    rows = [row for row in read_rows(path) if (ROOT / row["run"]).exists()]
     trip_names = ["kept_code"] + [f"{kind}_{temperature}c" for kind in ("fall_v", "rise_v") for temperature in (0, 27, 70)]
 
+    failures = []
+
+    def gather(out, bench, command, **keys):
+        try:
+            collect(rows, out, bench, command, **keys)
+        except RunError as error:
+            failures.append(str(error))
+
+    simulate = not args.collect_only
     if "trips" in stages:
         out = OUT / "trips_nominal"
-        collect(rows, out, "trips", signoff_sim(CONFIG, "trips", out, CORNERS, cores=args.cores), expect=trip_names)
+        gather(out, "trips", signoff_sim(sim_command(CONFIG, "trips", out, CORNERS, cores=args.cores), simulate), expect=trip_names)
     if "mismatch" in stages:
-        out = OUT / "trips_mismatch"
-        corners = args.mismatch_corners.split(",")
-        collect(rows, out, "trips", signoff_sim(CONFIG, "trips", out, corners, samples=8, cores=args.cores), expect=["kept_code"])
+        for corner in args.mismatch_corners.split(","):
+            out = OUT / f"trips_mismatch_{corner}"
+            command = sim_command(CONFIG, "trips", out, [corner], samples=args.mismatch_samples, cores=args.cores)
+            gather(out, "trips", signoff_sim(command, simulate), expect=trip_names)
 
     def held(corner):
         code = int(nominal(rows, "trips", corner, "kept_code"))
         fall = nominal(rows, "trips", corner, f"fall_v_{CORNER_TEMPERATURE[corner]}c")
         return [("held_code", code), ("fall_v", f"{fall:.5f}")]
 
-    plans = {"supply": ("supply_current", CORNERS, ["idd_na_1v80"]), "delay": ("delay", ("tt", "ss_cold"), ["delay_us_5mv"]),
-             "glitch": ("glitch", ("tt", "ss_cold"), ["shortest_us_1v50"]), "noise": ("noise", CORNERS, ["trip_noise_uv_from_1hz"])}
+    # Every figure that the plots and the table take must be there, so that a bench that stopped half-way fails here.
+    plans = {"supply": ("supply_current", CORNERS, [f"idd_na_{level:.2f}".replace(".", "v") for level in supply_current.LEVELS]),
+             "delay": ("delay", ("tt", "ss_cold"), [f"delay_us_{overdrive}mv" for overdrive in delay.OVERDRIVES_MV] + ["step_delay_us"]),
+             "glitch": ("glitch", ("tt", "ss_cold"), [f"{kind}_us_{bottom:.2f}".replace(".", "v") for bottom in glitch.BOTTOMS_V
+                                                       for kind in ("shortest", "longest_clear")]),
+             "noise": ("noise", CORNERS, [f"trip_noise_uv_from_{band}" for band in noise.BANDS])}
     # Each corner holds its own code, so each is its own signoff sim, and they run side by side on one core each.
-    jobs = [(bench, corner, expect) for stage, (bench, corners, expect) in plans.items() if stage in stages for corner in corners]
+    jobs = [(bench, corner, expect, sim_command(CONFIG, bench, OUT / f"{bench}_{corner}", [corner], at=held(corner), cores=1))
+            for stage, (bench, corners, expect) in plans.items() if stage in stages for corner in corners]
     with ThreadPoolExecutor(max_workers=args.cores) as pool:
-        commands = list(pool.map(lambda job: signoff_sim(CONFIG, job[0], OUT / f"{job[0]}_{job[1]}", [job[1]], at=held(job[1]), cores=1), jobs))
-    for (bench, corner, expect), command in zip(jobs, commands):
-        collect(rows, OUT / f"{bench}_{corner}", bench, command, expect=expect)
+        commands = list(pool.map(lambda job: signoff_sim(job[3], simulate), jobs))
+    for (bench, corner, expect, _), command in zip(jobs, commands):
+        gather(OUT / f"{bench}_{corner}", bench, command, expect=expect)
 
     if "ramp" in stages:
         out = OUT / "ramp"
-        command = signoff_sim(MONITOR_CONFIG, "ramp", out, CORNERS, cores=args.cores)
-        collect(rows, out, "ramp", command, logs=("post.log",), expect=["bias_settle_us", "reset_peak_ratio", "calibrated"])
+        command = signoff_sim(sim_command(MONITOR_CONFIG, "ramp", out, CORNERS, cores=args.cores), simulate)
+        gather(out, "ramp", command, logs=("post.log",), expect=["bias_settle_us", "reset_peak_ratio", "calibrated"])
+        for folder, corner, conditions, sample in run_folders(ROOT / out, "ramp"):
+            try:
+                times = startup.startup_times(read(folder / "ramp_tran.data", startup.NAMES))
+            except MeasureError as error:
+                failures.append(f"{folder}: {error}")
+                continue
+            for name, moment in zip(("cal_done_ms", "released_ms"), times):
+                rows.append({"run": folder.relative_to(ROOT).as_posix(), "bench": "ramp", "corner": corner, "conditions": conditions,
+                             "sample": sample, "figure": name, "value": moment, "netlist": NETLIST,
+                             "command": f"{command}; python3 -m measure.startup"})
 
     if "area" in stages:
         python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
         command = [python, "measure/area.py", "build/layout/irotrip_divider.gds", "build/layout/irotrip_comparator.gds"]
         done = subprocess.run(command, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise RunError(f"{' '.join(command)} failed: {done.stderr.strip()}")
         rows[:] = [row for row in rows if row["bench"] != "area"]
+        if done.returncode != 0:
+            failures.append(f"{' '.join(command)} failed: {done.stderr.strip()}")
         for name, value in figures(done.stdout).items():
             rows.append({"run": "build/layout", "bench": "area", "corner": "-", "conditions": "-", "sample": 0, "figure": name,
                          "value": value, "netlist": "drawn layout", "command": " ".join(["$PYTHON_EXE", *command[1:]])})
 
     write_rows(path, rows)
     print(f"wrote {args.figures}")
+    if failures:
+        raise RunError("\n".join(failures))
 
 
 if __name__ == "__main__":

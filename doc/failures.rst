@@ -338,3 +338,13 @@ Bias settling read 383 us on the ramp bench
   The probe that copies the bias unit current also carries the displacement current of its gate
   capacitance at every logic edge, nanosecond spikes of several nA. The measurement now takes a 2 us
   running mean of the probe current, and the bias settles in about 9 us.
+
+Datasheet runs
+--------------
+
+Monitor-mode current at ss_cold hung on the last time step of its window
+  After the comparator's decision at 1.60 V, the trapezoidal rule made the supply current ring from
+  one time step to the next between 140 and -16 nA about its mean of 62 nA, so the two halves of the
+  0.2 ms averaging window differed by 1.5% and the supply-current bench refused the level. The bench
+  now integrates with gear, and every level at the three corners settles within 1%
+  (``build/datasheet/supply_current_*``, divider and comparator extracted).

@@ -68,9 +68,12 @@ def main():
     folder, header, netlist, code = held.environment()
     vdd = float(held.parameter("vdd"))
     points = supply_points(vdd)
+    # Gear integration: with the trapezoidal rule the supply current rang from one time step to the next
+    # at ss_cold (140 and -16 nA about a mean of 62 nA), and a window's mean then hung on its last step.
     control = f"""
 set wr_singlescale
 set wr_vecnames
+option method=gear
 tran 0.1u {points[-1][0]:g} 0 5u
 wrdata supply.data v(vdd) v(rst_n) i(vsupply)
 """
