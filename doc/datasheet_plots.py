@@ -89,13 +89,13 @@ def plot_trips(rows, path):
                       label=PROCESS_ONLY[corner] if kind == "fall_v" else None)
     axes.text(2, 1.655, "rising (dashed)", fontsize=8)
     axes.text(2, 1.612, "falling (solid)", fontsize=8)
-    mismatch = [corner for corner in corners(rows, "trips") if samples(rows, "trips", corner)]
+    mismatch = [f"{len(samples(rows, 'trips', corner))} at {corner}" for corner in corners(rows, "trips") if samples(rows, "trips", corner)]
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VDD at the trip (V)")
     axes.set_xticks(TEMPERATURES)
     axes.set_title("Trips against temperature, code kept by the search at 27 C", fontsize=10)
-    axes.legend(fontsize=7, loc="center right")
-    note = (f"{SOURCE}.\nThick: nominal; thin: 8 mismatch samples at {', '.join(mismatch) or 'no corner'}. "
+    axes.legend(fontsize=7, loc="lower right")
+    note = (f"{SOURCE}.\nThick: nominal; thin: mismatch samples, {', '.join(mismatch) or 'none'}. "
             "Ramps of 2 mV/ms. Runs: build/datasheet/trips_*")
     finish(figure, axes, note, path)
 
@@ -139,7 +139,7 @@ def plot_delay(rows, path):
 
 def plot_glitch(rows, path):
     figure, axes = plt.subplots(figsize=SIZE)
-    figure.subplots_adjust(left=0.12, right=0.97, top=0.91, bottom=0.2)
+    figure.subplots_adjust(left=0.12, right=0.97, top=0.91, bottom=0.23)
     floor = 0.05
     for corner in corners(rows, "glitch"):
         shortest = np.array([value(rows, "glitch", corner, f"shortest_us_{name(bottom)}") for bottom in BOTTOMS_V])

@@ -1,8 +1,4 @@
-"""Shortest supply glitch that asserts reset, against the glitch's bottom level, with the code held.
-
-Each glitch leaves 1.70 V in 1 us, stays at its bottom for its width and returns in 1 us. The widths run up a
-fixed grid at each bottom, and a glitch counts as asserting when RST_N falls through half the supply.
-"""
+"""Shortest supply glitch that asserts reset, against the glitch's bottom level, with the code held."""
 
 import sys
 
@@ -24,7 +20,10 @@ REST_TOLERANCE_V = 0.01
 
 
 def schedule():
-    """(bottom, width in us, start) of every glitch, widths rising at each bottom."""
+    """(bottom, width in us, start) of every glitch, widths rising at each bottom.
+
+    A glitch leaves 1.70 V in 1 us, stays at its bottom for its width and returns in 1 us.
+    """
     glitches = [(bottom, width) for bottom in BOTTOMS_V for width in WIDTHS_US]
     return [(bottom, width, FIRST + index * GAP) for index, (bottom, width) in enumerate(glitches)]
 

@@ -1,11 +1,4 @@
-"""Trip noise at the supply, estimated from .noise with the comparator held at its falling trip.
-
-ngspice has no periodic noise analysis, so this is an estimate. A servo of the bench's own holds the supply where
-the comparator's first stage sits in its linear range, on the supply-high side of the falling trip with the
-hysteresis off, and .noise takes the first stage's output noise. Its integral over the band, divided by the gain
-from the supply at the lowest frequency, is the supply-referred trip noise within the comparator's own bandwidth:
-divider, reference, bias and comparator together.
-"""
+"""Trip noise at the supply, an estimate from .noise, since ngspice has no periodic noise analysis."""
 
 import re
 import sys
@@ -62,7 +55,12 @@ def integrated(frequency, density, low, high):
 
 
 def trip_noise(columns, low, high):
-    """Output noise over the band divided by the gain from the supply at the band's lowest frequency, in V."""
+    """Output noise over the band divided by the gain from the supply at the band's lowest frequency, in V.
+
+    The output is the comparator's first stage, held at the falling trip with the hysteresis off, so this is
+    the trip noise at the supply within the comparator's own bandwidth: divider, reference, bias and
+    comparator together. The regenerative stage and the clocked search are left out.
+    """
     frequency = columns["frequency"]
     start = int(np.argmin(np.abs(frequency - low)))
     if columns["inoise_spectrum"][start] <= 0:

@@ -1,10 +1,4 @@
-"""Falling and rising trips of one sample at 0, 27 and 70 C, with the code that a search at 27 C kept.
-
-The calibration deck is the trip bench's own. Two hold decks follow, each with the trip bench's netlist and
-27 C signature: the first falls through the falling trip at every temperature, and the second, written once
-the falling trips are known, rises through the rising trip from 15 mV below the falling one. Each transient
-stops about 0.7 ms after RST_N has moved.
-"""
+"""Falling and rising trips of one sample at 0, 27 and 70 C, with the code that a search at 27 C kept."""
 
 import os
 import sys
@@ -51,9 +45,8 @@ def signature_control():
 def rise_supply(vdd, fall_v):
     """The supply of a rise: the trip bench's power-up and signature sweep, then down to 15 mV below the falling trip, then up at 2 mV/ms."""
     low, high = fall_v - RISE_BELOW_V, fall_v + RISE_ABOVE_V
-    points = [(0, 0), (10e-6, 1.25), (trip.SWEEP_START, 1.25), (trip.SWEEP_END, 1.60), (3.5e-3, vdd), (4.7e-3, vdd),
-              (DESCENT_END, low), (RISE_FROM, low), (RISE_FROM + (high - low) / RATE, high)]
-    return points
+    return [(0, 0), (10e-6, 1.25), (trip.SWEEP_START, 1.25), (trip.SWEEP_END, 1.60), (3.5e-3, vdd), (4.7e-3, vdd),
+            (DESCENT_END, low), (RISE_FROM, low), (RISE_FROM + (high - low) / RATE, high)]
 
 
 def fall_deck(header, netlist, vdd, code):
@@ -118,6 +111,9 @@ def checked_signature(first, text, what):
     return difference
 
 
+# The calibration deck is the trip bench's own. The falling deck then takes every temperature, and the rising
+# deck, written once the falling trips are known, starts each rise 15 mV below its falling trip. Both hold
+# decks repeat the trip bench's 27 C signature, so a redrawn sample fails the run.
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
