@@ -54,7 +54,7 @@ crossings: setup all
 
 # DATASHEET
 # Outside CI: the datasheet's runs write doc/datasheet_figures.csv, then its plots doc/datasheet_*.png and
-# its draft table doc/datasheet_table.md. The runs take about 70 core-minutes, two simulations at a time.
+# its draft table doc/datasheet_table.md. The runs took 78 core-minutes, two simulations at a time.
 datasheet: setup all
 	$(PYTHON) datasheet/run.py --cores 2
 	$(MAKE) datasheet-plots

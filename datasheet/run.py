@@ -117,8 +117,7 @@ def write_rows(path, rows):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--stages", default=",".join(STAGES), help="some of " + ", ".join(STAGES))
-    parser.add_argument("--mismatch-corners", default="tt", help="corners of the trip runs with mismatch")
-    parser.add_argument("--mismatch-samples", type=int, default=8)
+    parser.add_argument("--mismatch", default="tt:8,ss_cold:4,ff_hot:4", help="CORNER:SAMPLES of the trip runs with mismatch")
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--figures", default="doc/datasheet_figures.csv")
     parser.add_argument("--collect-only", action="store_true", help="read the figures of runs already made, and simulate nothing")
@@ -147,9 +146,9 @@ def main():
         out = OUT / "trips_nominal"
         gather(out, "trips", signoff_sim(sim_command(CONFIG, "trips", out, CORNERS, cores=args.cores), simulate), expect=trip_names)
     if "mismatch" in stages:
-        for corner in args.mismatch_corners.split(","):
+        for corner, count in (item.split(":") for item in args.mismatch.split(",")):
             out = OUT / f"trips_mismatch_{corner}"
-            command = sim_command(CONFIG, "trips", out, [corner], samples=args.mismatch_samples, cores=args.cores)
+            command = sim_command(CONFIG, "trips", out, [corner], samples=int(count), cores=args.cores)
             gather(out, "trips", signoff_sim(command, simulate), expect=trip_names)
 
     def held(corner):
