@@ -7,7 +7,7 @@ CTRL_PORTS = clk por_n en bias_ok good trim0 trim1 trim2 trim3 trim4 cal_mode hy
 export PDK_ROOT
 export TMPDIR = /tmp
 
-.PHONY: all logic netlist layout layout-png logic-test setup sim test crossings model records
+.PHONY: all logic netlist layout layout-png logic-test setup sim test crossings model records datasheet datasheet-plots
 
 all: logic netlist layout model
 
@@ -63,6 +63,17 @@ crossings: setup all
 # 1, 10 and 100 ms on the model, recorded in doc/records.rst. The code record runs two ngspice at once.
 records: setup all
 	$(PYTHON) records/run.py
+
+# DATASHEET
+# Outside CI: the datasheet's runs write doc/datasheet_figures.csv, then its plots doc/datasheet_*.png and
+# its draft table doc/datasheet_table.md. The runs took 78 core-minutes, two simulations at a time.
+datasheet: setup all
+	$(PYTHON) datasheet/run.py --cores 2
+	$(MAKE) datasheet-plots
+
+datasheet-plots: setup
+	$(PYTHON) doc/datasheet_plots.py
+	$(PYTHON) datasheet/table.py
 
 sim: setup all
 	signoff sim signoff/irotrip.toml monitor --corner tt --out build/sim/monitor

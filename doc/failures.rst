@@ -380,3 +380,13 @@ Model fell 1 mV above the transistors
   reached one 0.3 mV before the trip, so the model fell at 1.62135 V against the transistors'
   1.62035 V (model bench at tt, then its hold deck again by hand). The output stage now switches over
   0.001 of the state, and the model falls at 1.6204 V.
+
+Datasheet runs
+--------------
+
+Monitor-mode current at ss_cold hung on the last time step of its window
+  After the comparator's decision at 1.60 V, the trapezoidal rule made the supply current ring from
+  one time step to the next between 140 and -16 nA about its mean of 62 nA, so the two halves of the
+  0.2 ms averaging window differed by 1.5% and the supply-current bench refused the level. The bench
+  now integrates with gear, and every level at the three corners settles within 1%
+  (``build/datasheet/supply_current_*``, divider and comparator extracted).
