@@ -207,8 +207,11 @@ the circuits, the logic and the benches below.
    * - F7
      - A 5 us glitch to 1.50 V did not assert reset at ss_cold.
      - note
-     - None needed. The datasheet gives the shortest glitch that asserts reset against its depth.
-     - Not built yet (the datasheet is listed in ``signoff/pending``).
+     - None needed. The datasheet gives the shortest glitch that asserts reset against its depth. On
+       the present circuit a glitch to 1.50 V asserts after 3 us at the bottom at ss_cold and 1 us at
+       tt, so the 5 us of this finding no longer holds.
+     - Datasheet glitch runs (``make datasheet``, bench ``glitch`` at tt and ss_cold, divider and
+       comparator extracted), doc/datasheet_glitch.png.
    * - F8
      - RST_N chattered at the trips, four pulses within 4 us at the falling trip at tt, and the
        measurement took the first edge.
