@@ -7,7 +7,7 @@ CTRL_PORTS = clk por_n en bias_ok good trim0 trim1 trim2 trim3 trim4 cal_mode hy
 export PDK_ROOT
 export TMPDIR = /tmp
 
-.PHONY: all logic netlist layout layout-png logic-test setup sim test crossings
+.PHONY: all logic netlist layout layout-png logic-test setup sim test crossings flow
 
 all: logic netlist layout
 
@@ -25,6 +25,23 @@ build/irotrip_ctrl_cells.json: rtl/irotrip_ctrl.sv scripts/synth_ctrl.tcl
 
 build/irotrip_ctrl_cells.spice: build/irotrip_ctrl_cells.json scripts/yosys_to_spice.py
 	python3 scripts/yosys_to_spice.py $< $@ --kit $(KIT_SPICE) --ports "$(CTRL_PORTS)"
+
+# LOGIC THROUGH THE STOCK FLOW
+# The routed netlist, with its clock tree and wire capacitance, is the kit-cell logic of the benches.
+FLOW_RESULTS = build/flow/results/sky130hd/irotrip_ctrl/base
+KIT_TT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+flow: build/irotrip_ctrl_routed.spice
+
+$(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef &: rtl/irotrip_ctrl.sv flow/config.mk flow/irotrip_ctrl.sdc scripts/flow.sh
+	scripts/flow.sh
+
+build/irotrip_ctrl_routed.json: $(FLOW_RESULTS)/6_final.v
+	yosys -q -p "read_liberty -lib $(KIT_TT_LIB); read_verilog $<; hierarchy -check -top irotrip_ctrl; write_json $@"
+
+build/irotrip_ctrl_routed.spice: build/irotrip_ctrl_routed.json $(FLOW_RESULTS)/6_final.spef scripts/yosys_to_spice.py
+	python3 scripts/yosys_to_spice.py $< $@ --kit $(KIT_SPICE) --ports "$(CTRL_PORTS)" --subckt irotrip_ctrl_routed \
+	  --spef $(FLOW_RESULTS)/6_final.spef --source "the stock flow's routed netlist (scripts/flow.sh)"
 
 # DRAWN CORE
 layout: build/layout/irotrip_divider.gds build/layout/irotrip_comparator.gds

@@ -1,0 +1,9 @@
+# Worst setup and hold slack of the routed design at one corner, with its extracted parasitics.
+read_db $::env(FLOW_ODB)
+read_liberty $::env(FLOW_LIBERTY)
+read_spef $::env(FLOW_SPEF)
+read_sdc $::env(FLOW_SDC)
+set_propagated_clock [all_clocks]
+
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
