@@ -9,7 +9,7 @@ export TMPDIR = /tmp
 
 .PHONY: all logic netlist layout layout-png logic-test setup sim test crossings flow
 
-all: logic netlist layout
+all: logic netlist flow layout
 
 logic: build/irotrip_ctrl.vvp
 
@@ -42,6 +42,10 @@ build/irotrip_ctrl_routed.json: $(FLOW_RESULTS)/6_final.v
 build/irotrip_ctrl_routed.spice: build/irotrip_ctrl_routed.json $(FLOW_RESULTS)/6_final.spef scripts/yosys_to_spice.py
 	python3 scripts/yosys_to_spice.py $< $@ --kit $(KIT_SPICE) --ports "$(CTRL_PORTS)" --subckt irotrip_ctrl_routed \
 	  --spef $(FLOW_RESULTS)/6_final.spef --source "the stock flow's routed netlist (scripts/flow.sh)"
+
+# The kit-cell benches share this clock; the file is committed.
+benches/clock.spice: scripts/clock_pwl.py
+	python3 scripts/clock_pwl.py $@
 
 # DRAWN CORE
 layout: build/layout/irotrip_divider.gds build/layout/irotrip_comparator.gds

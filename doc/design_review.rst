@@ -180,10 +180,12 @@ the circuits, the logic and the benches below.
    * - F3
      - With 20 ns clock edges the kit-cell logic at transistor level never raised CAL_DONE.
      - high
-     - Not fixed yet. The cause found so far is in the failure notes: ngspice crosses the buffered
-       clock edge in one long step and flops change state on the falling edge. The flow's clock tree
-       comes with the logic's flow.
-     - Open in ``signoff/pending``.
+     - The cause was numerical (failure notes): ngspice crossed the buffered clock edge in one long
+       step, in which a flop saw its next data with its own clock edge. The benches' 20 ns clock edges
+       now carry a PWL corner every 1 ns where the buffers switch. The logic they simulate is the
+       stock flow's routed netlist, with its clock tree and wire capacitance.
+     - ``logic_cells_*`` at tt, ss_cold and ff_hot and the idle rows at tt and ff_hot, all with 20 ns
+       clock edges; the flow rows for hold slack.
    * - F4
      - The monitor drew 1447 nA at ff_hot, 1255 nA of it in the divider.
      - high
@@ -196,7 +198,8 @@ the circuits, the logic and the benches below.
      - medium
      - Asynchronous clears come from the por_n and EN pins only. Synthesis fails the build when a flop
        output reaches an asynchronous reset or set pin.
-     - ``make netlist`` (scripts/synth_ctrl.tcl); ``logic_bench``.
+     - ``make netlist`` (scripts/synth_ctrl.tcl); ``flow_violations``, whose count includes any flop
+       output that reaches a clear or set in the routed netlist; ``logic_bench``.
    * - F6
      - A width trim's step grows with temperature, so a range at 0 C and a step bound at 70 C could not
        both hold.

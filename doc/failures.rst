@@ -338,3 +338,35 @@ Bias settling read 383 us on the ramp bench
   The probe that copies the bias unit current also carries the displacement current of its gate
   capacitance at every logic edge, nanosecond spikes of several nA. The measurement now takes a 2 us
   running mean of the probe current, and the bias settles in about 9 us.
+
+Kit-cell search went wrong with 20 ns clock edges (design review F3)
+  The cause is numerical. Nothing on a 20 ns PWL ramp holds ngspice's step short, so the step grew to
+  5 to 6 ns across it, and the kit buffer's output edge, about 1 ns at the flops, fell inside one
+  step. In that one implicit step the clock, the clock-to-Q of the launching flops and the logic behind
+  them all settled, so a capturing flop saw its next D together with its own clock edge. On the
+  synthesised netlist at tt, one step from 135.006 to 135.012 us took the flops' clock from 0 to
+  1.67 V and bit_index[2]'s D from 0 to 1.79 V, and the flop kept 1 where the search needed 0. The
+  flow's clock tree does not help by itself: on the routed netlist at tt, one 4.8 ns step took the
+  clock down at 30 us, and bias_sync[1] and enable_sync[1] took data on that falling edge.
+
+  The same decks with a corner every 0.5 or 1 ns along each edge followed the 1 ns-edge run flop for
+  flop at every edge to 140 us. There the flops switched 0.2 to 0.3 ns after their clock crossed
+  mid-rail, and bit_index[2]'s D stayed low. With a corner every 2 ns the routed search went wrong
+  again, and chgtol=1e-16 alone made the synthesised one fail sooner. These runs were ngspice on the
+  logic_cells deck as signoff writes it at tt, run to 140 us. The flow's timing of the routed logic
+  leaves 0.16 ns of hold slack at the fast corner, so the race is not one of the circuit.
+
+  The idle and logic_cells benches now take a shared 100 kHz clock with 20 ns edges
+  (benches/clock.spice, written by scripts/clock_pwl.py) whose PWL has a corner every 1 ns over 40
+  to 70% of each rising edge and 50 to 80% of each falling one. A kit buffer alone with a 20 ns input
+  edge crosses mid-rail 47 to 51% into a rising edge and 57 to 64% into a falling one at tt, ss_cold
+  and ff_hot, and the clock tree and flops follow within 2 ns. The 0.1 us maximum step of
+  logic_cells, a workaround for the same failure, is gone.
+
+Routed logic made the kit-cell benches too slow
+  The routed netlist (216 cells with the clock tree, port buffers and wire capacitance) took 170 s
+  to 140 us at tt with 1 ns edges against 128 s to 200 us for the synthesised one, and the corners
+  along every 20 ns edge tripled the steps. KLU cut the time of the same deck by 32% and device
+  bypass by another 24%, each with the same flop states at every edge to 140 us. The clock's corners
+  were narrowed from the whole edge to the 30% of it where the buffers switch, and the maximum step
+  went from 0.1 to 2 us.

@@ -1,4 +1,3 @@
-# Reads the routed database for the flow bench. Every line it prints for the bench starts with "flow:".
 read_db $::env(FLOW_ODB)
 read_liberty $::env(FLOW_LIBERTY)
 

@@ -1,4 +1,3 @@
-# Worst setup and hold slack of the routed design at one corner, with its extracted parasitics.
 read_db $::env(FLOW_ODB)
 read_liberty $::env(FLOW_LIBERTY)
 read_spef $::env(FLOW_SPEF)

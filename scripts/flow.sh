@@ -1,12 +1,14 @@
 #!/bin/bash
-# Runs irotrip_ctrl through the stock OpenROAD flow on sky130hd into build/flow.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
-: "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow scripts}"
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+[ -f "$FLOW_HOME/Makefile" ] || { echo "flow: no OpenROAD flow scripts in $FLOW_HOME" >&2; exit 1; }
 : "${PDK_ROOT:?PDK_ROOT must name the PDK}"
 
+# Every run starts clean, since the stock flow does not track its configuration.
+rm -rf "$work"
 mkdir -p "$work"
 export IROTRIP_ROOT=$root
 export NUM_CORES=${NUM_CORES:-2}
