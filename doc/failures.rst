@@ -369,4 +369,6 @@ Routed logic made the kit-cell benches too slow
   along every 20 ns edge tripled the steps. KLU cut the time of the same deck by 32% and device
   bypass by another 24%, each with the same flop states at every edge to 140 us. The clock's corners
   were narrowed from the whole edge to the 30% of it where the buffers switch, and the maximum step
-  went from 0.1 to 2 us.
+  went from 0.1 to 2 us. Through ``signoff sim``, logic_cells now takes 165, 171 and 191 s of CPU at
+  tt, ss_cold and ff_hot, and idle 248 and 246 s at tt and ff_hot. The idle bench at tt without KLU
+  and bypass took 451 s and drew 83.193 nA against 83.208 nA with them.

@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -60,3 +62,11 @@ def test_corner_slack_takes_the_worse_check_in_either_order():
 def test_corner_slack_fails_without_two_finite_figures(text):
     with pytest.raises(FlowError):
         corner_slack(text)
+
+
+def test_missing_flow_result_fails(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "measure.flow", "--work", str(tmp_path)],
+                            cwd=Path(__file__).parent.parent, capture_output=True, text=True, check=False)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+    assert "violations =" not in result.stdout
