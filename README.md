@@ -138,7 +138,8 @@ make test   # pytest on the measurement code, then the whole sign-off
 
 `make test` is what CI runs (`.ci/run`, which installs the Debian packages first). Both make targets install the Python packages.
 The project needs these tools on the machine: the sign-off command `signoff`, ngspice 45 with d_cosim,
-Icarus Verilog 13, OpenVAF, Yosys with read_slang, the SKY130 kit under `$PDK_ROOT`, and Python 3.11 with
+Icarus Verilog 13, OpenVAF, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME` (platform sky130hd), the SKY130 kit under `$PDK_ROOT`, and Python 3.11 with
 numpy, scipy, pytest and matplotlib (installed by the make targets). Every package named in the
 specification is served.
 
@@ -156,7 +157,9 @@ time. The CI record before the preset, on 2 cores, took 2870 s, about 96 core-mi
 | `cells/` | The eight analog leaf cells, one SPICE subcircuit a file |
 | `top/irotrip.spice` | The top level with the kit buffers at every crossing |
 | `rtl/irotrip_ctrl.sv` | The search logic |
-| `logic/` | The logic for ngspice: d_cosim, synthesised kit cells, or a held code |
+| `logic/` | The logic for ngspice: d_cosim, the routed kit cells from the stock flow, or a held code |
+| `flow/`, `scripts/flow.sh` | The logic through the stock OpenROAD flow on sky130hd (`make flow`, part of `make all`, doc/flow.rst) |
+| `scripts/` | Synthesis for the logic testbench's netlist, the netlist converter to SPICE, the benches' clock generator |
 | `layout/irotrip_core.py` | The klayout.db script that draws the divider and the comparator (`make layout`, `make layout-png`) |
 | `benches/` | Whole-monitor benches, and block benches under `benches/blocks/` |
 | `measure/` | Measurement code for the benches, tested in `tests/` |
@@ -165,4 +168,5 @@ time. The CI record before the preset, on 2 cores, took 2870 s, about 96 core-mi
 | `model/` | The Verilog-A model (`make model`), its top level and the control blocks of its block decks (doc/model.rst) |
 | `records/` | The falling trip at every held code and power-up ramps on the model (`make records`, outside CI, doc/records.rst) |
 | `tests/` | pytest cases, the logic testbench and the planted faults under `tests/faults/` |
-| `doc/` | Design review, design failures, crossings, the model, the long records and plots |
+| `datasheet/` | The datasheet's runs (`make datasheet`, outside CI) and its table generator |
+| `doc/` | The datasheet, design review, design failures, crossings, the flow, the model, the long records and plots |
