@@ -159,7 +159,7 @@ time. The CI record before the preset, on 2 cores, took 2870 s, about 96 core-mi
 | `rtl/irotrip_ctrl.sv` | The search logic |
 | `logic/` | The logic for ngspice: d_cosim, the routed kit cells from the stock flow, or a held code |
 | `flow/`, `scripts/flow.sh` | The logic through the stock OpenROAD flow on sky130hd (`make flow`, part of `make all`, doc/flow.rst) |
-| `scripts/` | Synthesis for the logic testbench's netlist, the netlist converter to SPICE, the benches' clock generator |
+| `scripts/` | Yosys synthesis with the checks on loops and asynchronous resets (`make netlist`), the converter of a cell netlist to SPICE, the benches' clock generator |
 | `layout/irotrip_core.py` | The klayout.db script that draws the divider and the comparator (`make layout`, `make layout-png`) |
 | `benches/` | Whole-monitor benches, and block benches under `benches/blocks/` |
 | `measure/` | Measurement code for the benches, tested in `tests/` |
