@@ -78,7 +78,8 @@ First review
      - The model row compared two independent searches, which can land one code apart.
      - medium
      - The model's trip is taken at the code that the transistor search kept.
-     - The model is not built yet.
+     - ``model_trip`` (model bench at tt: the transistor search's kept code held on the model and on
+       the transistors); the model's own search code is printed apart as ``model.search_code``.
    * - D9
      - pfet_01v8 units of small W/L give the tap tens of megohms, and the n-well capacitance of the
        lower units skews the capacitive divider, so the tap lags a fast supply step.
@@ -113,9 +114,9 @@ Second review
      - high
      - CAL_DONE rises only if the comparator, with the kept code restored and the hysteresis forced on,
        reports the supply above the rising trip. Otherwise the search is repeated.
-     - ``parked_reset``; the logic testbench's slow-ramp case. The falling-trip row after a 100 ms
-       ramp is not built yet, because 10,000 clock cycles through d_cosim take far longer than CI
-       allows, and it stands in ``signoff/pending``.
+     - ``parked_reset``; the logic testbench's slow-ramp case; ``slow_ramp_trip``, the model's search
+       and falling trip after a 100 ms power-up ramp at tt (model_ramp bench), whose parameters the
+       same run takes from the extracted comparator and the block decks.
    * - E3
      - EN may fall in the middle of the search, or VCAL may still be settling after a new power-on, and
        a search that ends between codes 1 and 30 is kept.
