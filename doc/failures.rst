@@ -339,13 +339,18 @@ Bias settling read 383 us on the ramp bench
   capacitance at every logic edge, nanosecond spikes of several nA. The measurement now takes a 2 us
   running mean of the probe current, and the bias settles in about 9 us.
 
-Trip bench signature steps set by trtol, not by the step size
-  The two decks' flips came apart because the d_cosim deck's XSPICE devices lower trtol to 1 and the
-  held deck, which has none, kept 7. With trtol set to 1 in the held deck's 27 C segment, both decks
-  flip at the same time point with 2, 5 and 10 us maximum steps (trip bench at tt, 0 C, single runs,
-  divider and comparator extracted). The signature segment now takes 10 us steps, the held deck stops
-  its clock, since the held code needs none, and the calibration deck ends 5 cycles after the search.
-  One trip run fell from 100 s to about 40 s of CPU time with the same kept code and falling trip.
+Trip bench signature steps set by the d_cosim bridges, not by the step size
+  The two decks' flips came apart because their time steps did. The d_cosim deck's XSPICE devices
+  lower trtol to 1, and the events of its input bridges (por_n at power-up, good at the flip) cut its
+  steps, while the held deck had neither. With trtol set to 1 in the held deck alone, flips agreed at
+  tt with 10 us steps, but in the whole CI run that followed four of the 48 trip runs (ff_hot sample
+  3 and ss_cold sample 7, at both temperatures) stopped on signatures 0.11 and 0.15 mV apart, 3 to
+  4 us of flip time. The held deck now carries a copy of the wrapper's input bridges on the same
+  nodes, with nothing behind them, and the 16 runs of ss_cold and ff_hot at 0 C then give signatures
+  equal to the last digit (trip bench, 8 samples a corner, divider and comparator extracted). The
+  signature segment takes 10 us steps, the held deck stops its clock, since the held code needs none,
+  and the calibration deck ends 5 cycles after the search. One trip run fell from about 100 s to 40 s
+  of CPU time with the same kept code and falling trip.
 
 Comparator offset beyond 5 mV on the extracted comparator, three sizings
   The extracted comparator's offset is 5.54 mV (mean plus 3 sigma of 8 samples at tt, whole run),

@@ -24,10 +24,20 @@ START = 4.0e-3  # EN rises, or the held code is applied
 CALIBRATION_END = 4.46e-3  # 40 cycles after EN, and 5 more
 FALL_FROM = 5.15e-3
 RUN_END = 65.15e-3
-# The d_cosim deck's XSPICE devices lower trtol to 1, so the held deck sets it too and both step alike up
-# to the signature. With trtol left at 7 in one deck, the flips came up to 2 us apart (0.08 mV).
+# Both decks step alike up to the signature, so its steps can be long. The held deck copies the d_cosim
+# wrapper's input bridges, whose events cut the time step, and with them the trtol of 1 that XSPICE sets.
 SIGNATURE_STEP = "10u"
 SIGNATURE_TRTOL = 1
+BRIDGE_SHADOW = """
+* SHADOW OF THE D_COSIM INPUT BRIDGES
+abridge_shadow [xdut.clk_l xdut.por_n_l xdut.bias_ok_l xdut.en_l xdut.good_l] [shadow_clk shadow_por_n
++ shadow_bias_ok shadow_en shadow_good] irotrip_shadow_in
+.model irotrip_shadow_in adc_bridge in_low=0.6 in_high=0.6
+vshadow_start shadow_start 0 pwl(0 1.8 1n 1.8 1.1n 0)
+abridge_shadow_start [shadow_start] [shadow_start_d] irotrip_shadow_in
+ashadow_por [shadow_por_n shadow_start_d] shadow_por_d irotrip_shadow_or
+.model irotrip_shadow_or d_or(rise_delay=1e-12 fall_delay=1e-12)
+"""
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -101,11 +111,11 @@ def stimulus(clock=CLOCK):
     return text
 
 
-def deck(title, header, netlist, logic, vdd, control, params="", clock=CLOCK):
+def deck(title, header, netlist, logic, vdd, control, params="", clock=CLOCK, extra=""):
     saved = ".save v(vdd) v(rst_n) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.vref) v(xdut.inp) v(xdut.inm) v(xdut.good)"
     return "\n".join([
         title, f".include {header}", f".include {netlist}", f".include {ROOT / 'top/irotrip.spice'}", f".include {logic}",
-        f".param vdd={vdd}", params, stimulus(clock), saved, ".control", control, ".endc", ".end", ""])
+        f".param vdd={vdd}", params, stimulus(clock), extra, saved, ".control", control, ".endc", ".end", ""])
 
 
 def calibration_deck(header, netlist, logic, vdd):
@@ -123,7 +133,7 @@ def hold_deck(header, netlist, logic, vdd, temperature, code):
     control += f"option temp={temperature:g}\noption trtol=7\noption method=gear\ntran 0.1u {RUN_END:g} 0 50u\n"
     control += "set wr_singlescale\nset wr_vecnames\nwrdata hold.data v(vdd) v(rst_n)\n"
     return deck(f"* trip: code {code} held at {temperature:g} C", header, netlist, logic, vdd, control,
-                f".param held_code={code} held_at={START:g}", STOPPED_CLOCK)
+                f".param held_code={code} held_at={START:g}", STOPPED_CLOCK, BRIDGE_SHADOW)
 
 
 def values(text, names, what):

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from measure.trip import BenchError, calibration_deck, falling_trip, hold_deck, signature_difference_mv, values
+from measure.trip import ROOT, BenchError, calibration_deck, falling_trip, hold_deck, signature_difference_mv, values
 from measure.waves import MeasureError, code_of
 
 
@@ -40,7 +40,7 @@ def test_signature_difference_takes_the_larger_in_either_order():
 def test_both_decks_share_the_netlist():
     first = calibration_deck("h.spice", "n.spice", "cosim.spice", 1.8).split("\n")
     second = hold_deck("h.spice", "n.spice", "held.spice", 1.8, 70, 21).split("\n")
-    elements = lambda lines: [line for line in lines if line[:1] in ("v", "r", "c", "x") and not line.startswith("vclk")]
+    elements = lambda lines: [line for line in lines if line[:1] in ("v", "r", "c", "x") and not line.startswith(("vclk", "vshadow"))]
     assert elements(first) == elements(second)
     assert "vclk clk_src 0 pulse(0 {vdd} 0.00395 20n 20n 4.98u 10u 60)" in first and "vclk clk_src 0 0" in second
     assert second.index("option trtol=1") < second.index("option temp=70") < second.index("option trtol=7")
@@ -48,6 +48,19 @@ def test_both_decks_share_the_netlist():
     assert ".include held.spice" in second and ".param held_code=21 held_at=0.004" in second
     assert ".temp 27" in first
     assert second.index("option temp=27") < second.index("option temp=70")
+
+
+def test_the_held_deck_shadows_the_cosim_input_bridges():
+    first = calibration_deck("h.spice", "n.spice", "cosim.spice", 1.8)
+    second = hold_deck("h.spice", "n.spice", "held.spice", 1.8, 70, 21)
+    assert "abridge_shadow" not in first and "abridge_shadow" in second
+    wrapper = (ROOT / "logic/irotrip_logic_cosim.spice").read_text()
+    for model in ("adc_bridge in_low=0.6 in_high=0.6", "d_or(rise_delay=1e-12 fall_delay=1e-12)", "pwl(0 1.8 1n 1.8 1.1n 0)"):
+        assert model in wrapper and model in second
+    top = (ROOT / "top/irotrip.spice").read_text()
+    logic = top[top.index("xlogic"):top.index("irotrip_logic\n")]
+    for node in ("clk_l", "por_n_l", "bias_ok_l", "en_l", "good_l"):
+        assert f"xdut.{node}" in second and f" {node} " in f" {logic.replace(chr(10), ' ')} "
 
 
 def test_the_decks_take_their_times_from_the_constants():
