@@ -345,11 +345,13 @@ Trip bench signature steps set by the d_cosim bridges, not by the step size
   steps, while the held deck had neither. With trtol set to 1 in the held deck alone, flips agreed at
   tt with 10 us steps, but in the whole CI run that followed four of the 48 trip runs (ff_hot sample
   3 and ss_cold sample 7, at both temperatures) stopped on signatures 0.11 and 0.15 mV apart, 3 to
-  4 us of flip time. The held deck now carries a copy of the wrapper's input bridges on the same
-  nodes, with nothing behind them, and the 16 runs of ss_cold and ff_hot at 0 C then give signatures
-  equal to the last digit (trip bench, 8 samples a corner, divider and comparator extracted). The
-  signature segment takes 10 us steps, the held deck stops its clock, since the held code needs none,
-  and the calibration deck ends 5 cycles after the search. One trip run fell from about 100 s to 40 s
+  4 us of flip time. The held signature deck now carries a copy of the wrapper's input bridges on the
+  same nodes, with nothing behind them. Left in for the slow fall, those bridges' events broke the
+  decision at the trip into 3 to 33 RST_N edges in 6 of 48 runs, so the fall runs in a session of its
+  own on the same netlist without the copy, which holds no device. All 48 runs of the trip bench then
+  give signatures equal to the last digit and one edge each (3 corners, 0 and 70 C, 8 samples, divider
+  and comparator extracted). The signature takes 10 us steps, the held decks stop their clock, since
+  the held code needs none, and the calibration deck ends 5 cycles after the search. One trip run fell from about 100 s to 40 s
   of CPU time with the same kept code and falling trip.
 
 Comparator offset beyond 5 mV on the extracted comparator, three sizings

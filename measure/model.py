@@ -357,9 +357,7 @@ def main(arguments):
         return
     kept = code_of([first[f"bit{bit}"] for bit in range(5)], first["supply"])
     print(f"kept_code = {kept}")
-    hold = folder / "hold.sp"
-    hold.write_text(trip.hold_deck(header, netlist, ROOT / "logic/irotrip_logic_held.spice", vdd, temperature, kept))
-    second = trip.values(simulate(hold, "the hold deck"), trip.SIGNATURE_NAMES, "the hold deck")
+    second = trip.held_runs(folder, header, netlist, vdd, temperature, kept)
     difference = trip.signature_difference_mv(first, second)
     if difference > trip.SIGNATURE_LIMIT_MV:
         raise BenchError(f"the two decks' 27 C signatures differ by {difference:.4f} mV, so they did not simulate one sample")

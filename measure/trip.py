@@ -24,8 +24,10 @@ START = 4.0e-3  # EN rises, or the held code is applied
 CALIBRATION_END = 4.46e-3  # 40 cycles after EN, and 5 more
 FALL_FROM = 5.15e-3
 RUN_END = 65.15e-3
-# Both decks step alike up to the signature, so its steps can be long. The held deck copies the d_cosim
-# wrapper's input bridges, whose events cut the time step, and with them the trtol of 1 that XSPICE sets.
+# Both decks step alike up to the signature, so its steps can be long. The held signature deck copies the
+# d_cosim wrapper's input bridges, whose events cut the time step, and with them the trtol of 1 that XSPICE
+# sets. The fall runs in a session of its own without that copy, which holds no device: with it, the
+# events broke slow decisions at the trip into 3 to 33 edges.
 SIGNATURE_STEP = "10u"
 SIGNATURE_TRTOL = 1
 BRIDGE_SHADOW = """
@@ -127,13 +129,32 @@ def calibration_deck(header, netlist, logic, vdd):
 
 
 def hold_deck(header, netlist, logic, vdd, temperature, code):
+    """The held code's 27 C signature, in the same steps as the calibration deck."""
     control = f"option temp=27\noption trtol={SIGNATURE_TRTOL}\ntran 0.1u {SIGNATURE_END + 50e-6:g} 0 {SIGNATURE_STEP}\n" + SIGNATURE
-    # The long segment integrates with gear: at a slow decision with 50 us steps, trapezoidal integration
-    # rang on the reset output from one step to the next, and one such spike counted as two more edges.
-    control += f"option temp={temperature:g}\noption trtol=7\noption method=gear\ntran 0.1u {RUN_END:g} 0 50u\n"
+    return deck(f"* trip: code {code} held, signature at 27 C", header, netlist, logic, vdd, control,
+                f".param held_code={code} held_at={START:g}", STOPPED_CLOCK, BRIDGE_SHADOW)
+
+
+def fall_deck(header, netlist, logic, vdd, temperature, code):
+    """The held code's falling trip at the row's temperature; the netlist is the signature deck's less the bridge copy."""
+    # Gear: at a slow decision with 50 us steps, trapezoidal integration rang on the reset output from one
+    # step to the next, and one such spike counted as two more edges.
+    control = f"option temp={temperature:g}\noption method=gear\ntran 0.1u {RUN_END:g} 0 50u\n"
     control += "set wr_singlescale\nset wr_vecnames\nwrdata hold.data v(vdd) v(rst_n)\n"
     return deck(f"* trip: code {code} held at {temperature:g} C", header, netlist, logic, vdd, control,
-                f".param held_code={code} held_at={START:g}", STOPPED_CLOCK, BRIDGE_SHADOW)
+                f".param held_code={code} held_at={START:g}", STOPPED_CLOCK)
+
+
+def held_runs(folder, header, netlist, vdd, temperature, code):
+    """Run the held signature and fall decks; return the signature, and leave the fall in hold.data."""
+    logic = ROOT / "logic/irotrip_logic_held.spice"
+    hold = folder / "hold.sp"
+    hold.write_text(hold_deck(header, netlist, logic, vdd, temperature, code))
+    second = values(simulate(hold, "the hold deck"), SIGNATURE_NAMES, "the hold deck")
+    fall = folder / "fall.sp"
+    fall.write_text(fall_deck(header, netlist, logic, vdd, temperature, code))
+    simulate(fall, "the fall deck")
+    return second
 
 
 def values(text, names, what):
@@ -183,10 +204,7 @@ def main():
     code = code_of([first[f"bit{bit}"] for bit in range(5)], first["supply"])
     print(f"kept_code = {code}")
 
-    hold = folder / "hold.sp"
-    hold.write_text(hold_deck(header, netlist, ROOT / "logic/irotrip_logic_held.spice", vdd, temperature, code))
-    text = simulate(hold, "the hold deck")
-    second = values(text, SIGNATURE_NAMES, "the hold deck")
+    second = held_runs(folder, header, netlist, vdd, temperature, code)
     difference = signature_difference_mv(first, second)
     print(f"signature_difference_mv = {difference:.4f}")
     if difference > SIGNATURE_LIMIT_MV:

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from measure.trip import ROOT, BenchError, calibration_deck, falling_trip, hold_deck, signature_difference_mv, values
+from measure.trip import ROOT, BenchError, calibration_deck, fall_deck, falling_trip, hold_deck, signature_difference_mv, values
 from measure.waves import MeasureError, code_of
 
 
@@ -43,11 +43,13 @@ def test_both_decks_share_the_netlist():
     elements = lambda lines: [line for line in lines if line[:1] in ("v", "r", "c", "x") and not line.startswith(("vclk", "vshadow"))]
     assert elements(first) == elements(second)
     assert "vclk clk_src 0 pulse(0 {vdd} 0.00395 20n 20n 4.98u 10u 60)" in first and "vclk clk_src 0 0" in second
-    assert second.index("option trtol=1") < second.index("option temp=70") < second.index("option trtol=7")
+    assert "option trtol=1" in second and "option temp=27" in second and "option temp=70" not in second
+    third = fall_deck("h.spice", "n.spice", "held.spice", 1.8, 70, 21).split("\n")
+    assert elements(third) == elements(second) and "abridge_shadow" not in "\n".join(third)
+    assert "option temp=70" in third and "wrdata hold.data v(vdd) v(rst_n)" in third
     assert ".include cosim.spice" in first and ".include cosim.spice" not in second
     assert ".include held.spice" in second and ".param held_code=21 held_at=0.004" in second
     assert ".temp 27" in first
-    assert second.index("option temp=27") < second.index("option temp=70")
 
 
 def test_the_held_deck_shadows_the_cosim_input_bridges():
