@@ -120,9 +120,9 @@ def deck(title, header, netlist, logic, vdd, control, params="", clock=CLOCK, ex
         f".param vdd={vdd}", params, stimulus(clock), extra, saved, ".control", control, ".endc", ".end", ""])
 
 
-def calibration_deck(header, netlist, logic, vdd):
+def calibration_deck(header, netlist, logic, vdd, step=SIGNATURE_STEP):
     moment = f"{CALIBRATION_END - 10e-6:g}"
-    control = f"tran 0.1u {CALIBRATION_END:g} 0 {SIGNATURE_STEP}\n" + SIGNATURE + f"meas tran supply find v(vdd) at={moment}\n"
+    control = f"tran 0.1u {CALIBRATION_END:g} 0 {step}\n" + SIGNATURE + f"meas tran supply find v(vdd) at={moment}\n"
     control += f"meas tran done find v(cal_done) at={moment}\n"
     control += "".join(f"meas tran bit{bit} find v(trim{bit}) at={moment}\n" for bit in range(5))
     return deck("* trip: calibration at 27 C", header, netlist, logic, vdd, control, ".temp 27")

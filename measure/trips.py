@@ -5,6 +5,10 @@ import sys
 from pathlib import Path
 
 from . import trip
+
+# These held decks run their falls in the signature's session, so they keep the short steps with which
+# both decks flip together without the trip bench's copy of the d_cosim bridges.
+SIGNATURE_STEP = "0.5u"
 from .spice import SimulationError, simulate
 from .waves import MeasureError, at, code_of, crossings, read
 
@@ -39,7 +43,7 @@ def hold_deck(title, header, netlist, vdd, code, control):
 
 
 def signature_control():
-    return f"option temp=27\ntran 0.1u {trip.SIGNATURE_END + 50e-6:g} 0 {trip.SIGNATURE_STEP}\n" + trip.SIGNATURE
+    return f"option temp=27\ntran 0.1u {trip.SIGNATURE_END + 50e-6:g} 0 {SIGNATURE_STEP}\n" + trip.SIGNATURE
 
 
 def rise_supply(vdd, fall_v):
@@ -120,7 +124,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     calibration = folder / "calibration.sp"
-    calibration.write_text(trip.calibration_deck(header, netlist, trip.cosim_wrapper(folder), vdd))
+    calibration.write_text(trip.calibration_deck(header, netlist, trip.cosim_wrapper(folder), vdd, SIGNATURE_STEP))
     text = simulate(calibration, "the calibration deck")
     first = trip.values(text, [*trip.SIGNATURE_NAMES, "supply", "done", *(f"bit{bit}" for bit in range(5))], "the calibration deck")
     if first["done"] < first["supply"] / 2:
