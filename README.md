@@ -66,12 +66,12 @@ From EN to CAL_DONE this takes 40 cycles, the most that the specification allows
 
 ## Results
 
-Every figure below comes from one whole run, `.ci/run` on a clean clone on 2026-12-22 (after the divider
-preset and the 40-cycle search), with the divider and the comparator extracted from their layout and
-every other cell from its schematic, in ngspice 45 with the search logic in Icarus through d_cosim.
-The monitor-mode current is taken with the synthesised logic as kit cells at transistor level.
-Mismatch rows use fixed seeds. That run ended in SIGNOFF OPEN, with the divider and the comparator
-each in SIGNOFF PASS.
+Every figure below comes from one whole run, `.ci/run` on a clean clone on 2026-12-22, with the divider
+and the comparator extracted from their layout and every other cell from its schematic, in ngspice 45
+with the search logic in Icarus through d_cosim. The monitor-mode current and the kit-cell logic rows
+simulate the logic as the stock OpenROAD flow's routed netlist at transistor level, clock tree and
+wire capacitance included, with 20 ns clock edges. Mismatch rows use fixed seeds. That run ended in
+SIGNOFF OPEN, with the divider and the comparator each in SIGNOFF PASS.
 
 The binding rows of the specification, worst case over every corner, sample and condition that the
 row names:
@@ -79,27 +79,29 @@ row names:
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | Falling trip, trimmed at 27 C, held at 0 and 70 C, 8 mismatch samples | 1.58 to 1.66 V | 1.6119 to 1.6226 V | lowest at ff_hot, 70 C, sample 4 | met |
-| Hysteresis | 15 to 60 mV | 26.3 to 31.3 mV | lowest at ss_cold | met |
-| Monitor-mode current, clock stopped, logic as kit cells | at most 250 nA | 82.9 nA | tt | met |
+| Hysteresis | 15 to 60 mV | 26.2 to 31.3 mV | lowest at ss_cold | met |
+| Monitor-mode current, clock stopped, routed logic as kit cells | at most 250 nA | 83.2 nA | tt | met |
 | Reset delay after a 1.70 to 1.55 V step | at most 30 us | 2.3 to 5.4 us | worst at ss_cold | met |
 | Clock cycles from EN to CAL_DONE | at most 40 | 40 | every corner | met |
 | Bias settled after 1.2 V, 10 us and 1 ms ramps | at most 100 us | 0 to 45.8 us | worst at ss_cold, 10 us | met |
 | Highest RST_N/VDD from 0.9 V until calibration ends | at most 0.1 | 3.6e-5 | worst at tt, 10 us | met |
-| Whole monitor detects a falling supply, tt | 1.58 to 1.66 V | 1.6204 V | tt | met |
+| Whole monitor detects a falling supply, tt | 1.58 to 1.66 V | 1.6203 V | tt | met |
 | Whole monitor detects a falling supply | 1.58 to 1.66 V | 1.6172 to 1.6268 V | every corner | met |
 | Logic testbench failures (Icarus) | 0 | 0 | | met |
 | Unknown logic outputs after reset (Icarus) | 0 | 0 | | met |
-| Model against transistors on the trimmed trip | at most 10 mV | 0.08 mV (code 14) | tt, from `signoff sim` of the model bench, not yet from a whole run | met |
-| Flow violations and slack at slow and fast corners | 0, at least 0 ns | | | not built |
+| Model against transistors on the trimmed trip | at most 10 mV | 0.10 mV (code 14) | tt | met |
+| Flow: routing, antenna and open-net violations | 0 | 0 | | met |
+| Flow: worst setup or hold slack, 5% derate, slow corner | at least 0 ns | 0.662 ns | hold | met |
+| Flow: worst setup or hold slack, 5% derate, fast corner | at least 0 ns | 0.164 ns | hold | met |
 | Untrimmed trip sigma, 20 samples (stretch) | at most 40 mV | 6.3 mV | tt | met |
-| Monitor-mode current (stretch) | at most 120 nA | 82.9 nA | tt | met |
+| Monitor-mode current (stretch) | at most 120 nA | 83.2 nA | tt | met |
 
 The falling trip at the three corners from the monitor bench, which calibrates at the corner's own
-temperature, is 1.6204 V at tt (code 14), 1.6268 V at ss_cold (code 21) and 1.6172 V at ff_hot
-(code 8), with a rising trip 26.3 to 31.3 mV higher. With 8 mismatch samples at ss_cold and 120 kHz
-every sample calibrates in 40 cycles, with falling trips of 1.6225 to 1.6306 V. The monitor draws
-405.6 nA at ff_hot against the project's 500 nA, and the preset draws 134 to 208 nA over the corners
-while it holds the divider before the search.
+temperature, is 1.6203 V at tt (code 14), 1.6268 V at ss_cold (code 21) and 1.6172 V at ff_hot
+(code 8). With 8 mismatch samples at ss_cold and 120 kHz every sample calibrates in 40 cycles, with
+falling trips of 1.6225 to 1.6306 V. The monitor draws 407.7 nA at ff_hot against the project's
+500 nA. The model's own search keeps code 14, as the transistors do, and after a 100 ms power-up ramp
+the model falls at 1.6204 V (project row `slow_ramp_trip`).
 
 Every block also has rows for its own current and accuracy budget, and the whole monitor has rows for the
 cases of the design review (brown-outs, supplies parked at 1.58 and 1.63 V after a 10 us power-up, a
@@ -117,15 +119,17 @@ figures:
 | Comparator load on inm | at most 79.0 fF | 80.2 fF | ss_cold |
 
 The reference's slow settling at ss_cold does not stop the search, but it is why the search needs every
-one of its 40 cycles (see the design review, H2).
+one of its 40 cycles (see the design review, H2). The comparator rows trade against each other and
+against the comparator's resolution at ss_cold; three sizings are in the design failure notes.
 
 ![Monitor bench at tt](doc/monitor_tt.png)
 
 The plot is written by `make sim` from the monitor bench at tt, with the divider and the comparator
-extracted.
+extracted. The datasheet (doc/datasheet.md) gives the electrical table over the corners with its runs
+and plots, the Verilog-A model is described in doc/model.rst, the long records on the model in
+doc/records.rst and the flow in doc/flow.rst.
 
-The flow and the datasheet are not built yet. `signoff/pending` lists them with every row that is not
-met. The Verilog-A model, its parameters and its agreement with the transistors are in doc/model.rst.
+RELEASE_PLACEHOLDER
 
 ## Use
 

@@ -62,10 +62,10 @@ table.
 | Falling trip | calibrated at 27 C, code held, 0 to 70 C, nominal and 16 mismatch samples | 1.6119 | 1.6203 | 1.6232 | V | D1 | extracted core |
 | Rising trip | same | 1.6420 | 1.6494 | 1.6525 | V | D1 | extracted core |
 | Hysteresis | same | 25.4 | 29.1 | 31.9 | mV | D1 | extracted core |
-| Falling trip, calibrated at the corner's own temperature | 8 samples at ss, 120 kHz | 1.6172 | 1.6204 | 1.6306 | V | C1 | extracted core |
+| Falling trip, calibrated at the corner's own temperature | 8 samples at ss, 120 kHz | 1.6172 | 1.6203 | 1.6306 | V | C1 | extracted core |
 | Trip error of the model against the transistors | tt, code 14 | | 0.10 | | mV | C1 | model and extracted core |
 | Trip against the held code | 32 codes, tt | 1.5293 | | 1.7288 | V | R1 | extracted core |
-| Supply current, monitor mode | each corner's own supply, clock stopped, VCAL removed, logic as kit cells | | 82.9 | 405.6 | nA | C1 | extracted core, routed logic |
+| Supply current, monitor mode | each corner's own supply, clock stopped, VCAL removed, logic as kit cells | | 83.2 | 407.7 | nA | C1 | extracted core, routed logic |
 | Supply current, monitor mode | 1.2 to 1.95 V, code held by a stand-in for the logic | 43.1 | 81.1 | 398.3 | nA | D2 | extracted core |
 | Reset delay | 1.70 to 1.55 V step, 1 us edge, from the trip crossing | | 3.17 | 6.17 | us | D3 | extracted core |
 | Reset delay | step to 5 mV below the falling trip | | 12.8 | 29.8 | us | D3 | extracted core |
@@ -89,13 +89,15 @@ Runs:
 - D1 to D7: `make datasheet` on 2026-12-22 (`datasheet/run.py`, each run with its command in
   doc/datasheet_figures.csv), with trips, supply_current, delay, glitch, noise, the ramp bench and the
   cell areas. Delay and glitch ran at tt and ss, the slower corner, and not at ff. The trip runs drew 8
-  mismatch samples at tt and 4 at each of ss and ff.
+  mismatch samples at tt and 4 at each of ss and ff. These runs were made before the trip bench's
+  decks took longer steps up to the signature (design failure notes), and `make datasheet` has not been
+  run again since; its trips bench keeps the 0.5 us steps of those runs.
 - R1: `make records` on 2026-12-22 (doc/records.rst), the falling trip with each code held on the
   transistors and on the model.
 
 The supply-current sweep (D2) holds the code with a stand-in for the logic whose outputs follow VDD,
-so it leaves out the kit-cell logic's own leakage. Against the kit-cell logic that costs 1.8 nA at tt
-and 7.3 nA at ff (82.9 and 405.6 nA in C1 against 81.1 and 398.3 nA). Below 1.35 V at ss the current
+so it leaves out the kit-cell logic's own leakage. Against the routed kit-cell logic that costs 2.1 nA
+at tt and 9.4 nA at ff (83.2 and 407.7 nA in C1 against 81.1 and 398.3 nA). Below 1.35 V at ss the current
 is not monotonic (44 to 51 nA).
 
 ![Falling and rising trips against temperature with mismatch](datasheet_trips.png)
