@@ -71,7 +71,8 @@ and the comparator extracted from their layout and every other cell from its sch
 with the search logic in Icarus through d_cosim. The monitor-mode current and the kit-cell logic rows
 simulate the logic as the stock OpenROAD flow's routed netlist at transistor level, clock tree and
 wire capacitance included, with 20 ns clock edges. Mismatch rows use fixed seeds. That run ended in
-SIGNOFF OPEN, with the divider and the comparator each in SIGNOFF PASS.
+SIGNOFF OPEN for the whole monitor, with 144 of its 150 spec items passed and its three planted faults
+caught, and in SIGNOFF PASS for the divider and the comparator.
 
 The binding rows of the specification, worst case over every corner, sample and condition that the
 row names:
@@ -129,7 +130,12 @@ extracted. The datasheet (doc/datasheet.md) gives the electrical table over the 
 and plots, the Verilog-A model is described in doc/model.rst, the long records on the model in
 doc/records.rst and the flow in doc/flow.rst.
 
-RELEASE_PLACEHOLDER
+`signoff run --release` was run on each configuration after that CI run, in the same clone, on
+2026-12-22. The divider and the comparator ended in SIGNOFF PASS. The whole monitor ended in
+SIGNOFF FAIL, with 144 of 150 spec items passed and its three planted faults caught: under the release
+bars the six rows that stand open in `signoff/pending` fail (the reference's two settling rows and its
+half step under mismatch, and the comparator's offset, offset shift and load on inm). No release is
+cut.
 
 ## Use
 
@@ -150,9 +156,11 @@ specification is served.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
 failing item is listed in `signoff/pending`.
 
-A whole CI run (`.ci/run` in a fresh clone, with `signoff run` on the three configurations, every
-corner, sample and planted fault) took 1477 s on 8 cores on 2026-12-22, with 188 minutes of user CPU
-time. The CI record before the preset, on 2 cores, took 2870 s, about 96 core-minutes.
+A whole CI run (`.ci/run` in a fresh clone with an empty HOME, with `signoff run` on the three
+configurations, every corner, sample and planted fault) took 903 s on 8 cores on 2026-12-22, which is
+120.4 core-minutes of wall time, with 100.3 minutes of user and 2.2 minutes of system CPU time. The
+whole-monitor spec rows took 774 s of it. The run before this one's bench changes took 1477 s on 8
+cores, with 188 minutes of user CPU time.
 
 ## Files
 

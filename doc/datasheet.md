@@ -158,4 +158,9 @@ The programmable trip for a 3.3 V rail is not built.
 
 ## Release
 
-`signoff run signoff/irotrip.toml --release` was run after C1. Its result is in the README.
+`signoff run --release` was run on each configuration after C1, in the same clone, on
+2026-12-22. The divider and the comparator ended in SIGNOFF PASS. The whole monitor ended in
+SIGNOFF FAIL, with 144 of 150 spec items passed and its three planted faults caught: under the release
+bars the six rows that stand open in `signoff/pending` fail (the reference's two settling rows and its
+half step under mismatch, and the comparator's offset, offset shift and load on inm). No release is
+cut.
