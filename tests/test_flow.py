@@ -8,6 +8,62 @@ from measure.flow import FlowError, antenna_nets, corner_slack, database_nets, d
 
 CASES = Path(__file__).parent / "cases"
 
+# Three nets in the form of the flow's SPEF: two joined, one split in two (trial[2]).
+SPEF_NETS = """*SPEF "ieee 1481-1999"
+*DESIGN "irotrip_ctrl"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 _003_
+*2 trial\\[2\\]
+*3 net9
+
+*PORTS
+good I
+
+*D_NET *1 0.0007
+*CONN
+*I *12:D I *D sky130_fd_sc_hd__dfrtp_1
+*I *13:A2 I *D sky130_fd_sc_hd__a31o_2
+*I *14:X O *D sky130_fd_sc_hd__and2_1
+*CAP
+1 *12:D 0.0002
+2 *1:5 0.0003
+*RES
+1 *14:X *1:5 21.9
+2 *1:5 *12:D 16.6
+3 *1:5 *13:A2 15.1
+*END
+
+*D_NET *2 0.0005
+*CONN
+*I *15:D I *D sky130_fd_sc_hd__dfrtp_1
+*I *16:A I *D sky130_fd_sc_hd__inv_1
+*I *17:Y O *D sky130_fd_sc_hd__nand2_1
+*CAP
+1 *15:D 0.0002
+*RES
+1 *17:Y *2:3 20.0
+2 *2:3 *15:D 10.0
+3 *2:7 *16:A 12.0
+*END
+
+*D_NET *3 0.0004
+*CONN
+*P good I
+*I *18:A I *D sky130_fd_sc_hd__buf_1
+*CAP
+1 good 0.0002
+*RES
+1 good *18:A 25.1
+*END
+"""
+
 
 def test_drc_report_counts_each_violation():
     assert drc_errors((CASES / "flow_drc.rpt").read_text()) == 2
@@ -24,7 +80,7 @@ def test_antenna_count_comes_from_the_net_line():
 
 
 def test_split_net_and_unrouted_net_are_open():
-    extracted = spef_nets((CASES / "flow_nets.spef").read_text())
+    extracted = spef_nets(SPEF_NETS)
     assert sorted(extracted) == ["_003_", "net9", "trial[2]"]
     assert split_nets(extracted) == ["trial[2]"]
     database = database_nets("flow: net _003_ 3 1\nflow: net trial\\[2\\] 3 1\nflow: net net9 2 1\n"
