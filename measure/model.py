@@ -23,8 +23,9 @@ FIT_TOLERANCE = 0.1  # largest relative error of a fitted decision time
 RESET_FROM_V = 0.9  # reset must be low from this supply up
 
 
-class BenchError(Exception):
-    """A simulation failed, printed something unreadable, or the comparator's times fit no model."""
+# One error and one reader of printed figures with the trip bench, whose decks this bench runs too.
+BenchError = trip.BenchError
+printed = trip.values
 
 
 # BLOCK DECKS
@@ -34,22 +35,6 @@ BLOCKS = {
     "divider": ("benches/blocks/divider_dc.sp", "model/divider.control"),
     "comparator": ("benches/blocks/comparator_tran.sp", "model/comparator.control"),
 }
-
-
-def printed(text, names, what):
-    """The named 'name = number' lines of an ngspice log; every one must be there once at least and be a number."""
-    found = {}
-    for name in names:
-        match = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
-        if not match:
-            raise BenchError(f"{what} printed no {name}")
-        if not re.fullmatch(NUMBER, match[-1]):
-            raise BenchError(f"{what} printed {name} = {match[-1]}, which is no number")
-        value = float(match[-1])
-        if not math.isfinite(value):
-            raise BenchError(f"{what} printed {name} = {match[-1]}")
-        found[name] = value
-    return found
 
 
 def block_deck(name, header, netlist):
@@ -347,21 +332,12 @@ def main(arguments):
         raise BenchError(f"unknown arguments {arguments}")
 
     # TRANSISTORS, AS THE TRIP BENCH
-    calibration = folder / "calibration.sp"
-    calibration.write_text(trip.calibration_deck(header, netlist, trip.cosim_wrapper(folder), vdd))
-    first = trip.values(simulate(calibration, "the calibration deck"),
-                        [*trip.SIGNATURE_NAMES, "supply", "done", *(f"bit{bit}" for bit in range(5))], "the calibration deck")
-    if first["done"] < first["supply"] / 2:
+    _, kept, _, edges, transistor_fall = trip.calibrate_and_hold(folder, header, netlist, vdd, temperature)
+    if kept is None:
         print("model: the transistor search never raised CAL_DONE, so no code is held")
         print("trip_error_mv = nan")
         return
-    kept = code_of([first[f"bit{bit}"] for bit in range(5)], first["supply"])
     print(f"kept_code = {kept}")
-    second = trip.held_runs(folder, header, netlist, vdd, temperature, kept)
-    difference = trip.signature_difference_mv(first, second)
-    if difference > trip.SIGNATURE_LIMIT_MV:
-        raise BenchError(f"the two decks' 27 C signatures differ by {difference:.4f} mV, so they did not simulate one sample")
-    edges, transistor_fall = trip.falling_trip(read(folder / "hold.data", ["time", "v(vdd)", "v(rst_n)"]), trip.FALL_FROM)
     print(f"transistor_edges = {edges}")
     print(f"transistor_fall_v = {transistor_fall:.6g}")
 

@@ -7,6 +7,7 @@ the comparator's inputs where it flips during a slow sweep of the supply. The be
 by more than 0.1 mV.
 """
 
+import math
 import os
 import re
 import sys
@@ -158,14 +159,14 @@ def held_runs(folder, header, netlist, vdd, temperature, code):
 
 
 def values(text, names, what):
-    """The named 'name = number' lines of an ngspice log; every one must be there and be a number."""
+    """The named 'name = number' lines of an ngspice log; every one must be there and be a finite number."""
     found = {}
     for name in names:
-        match = re.findall(rf"(?im)^\s*{name}\s*=\s*(\S+)", text)
+        match = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
         if not match:
             raise BenchError(f"{what} printed no {name}")
-        if not re.fullmatch(NUMBER, match[-1]):
-            raise BenchError(f"{what} printed {name} = {match[-1]}, which is no number")
+        if not re.fullmatch(NUMBER, match[-1]) or not math.isfinite(float(match[-1])):
+            raise BenchError(f"{what} printed {name} = {match[-1]}, which is no finite number")
         found[name] = float(match[-1])
     return found
 
@@ -185,31 +186,42 @@ def signature_difference_mv(first, second):
     return max(abs(first[name] - second[name]) for name in SIGNATURE_NAMES) * 1e3
 
 
+def calibrate_and_hold(folder, header, netlist, vdd, temperature):
+    """Calibrate at 27 C, check the held decks' signature and take their fall.
+
+    Returns the calibration deck's figures, the kept code (None if CAL_DONE never rose), the signature
+    difference in mV, and the fall's edges and trip.
+    """
+    calibration = folder / "calibration.sp"
+    calibration.write_text(calibration_deck(header, netlist, cosim_wrapper(folder), vdd))
+    text = simulate(calibration, "the calibration deck")
+    first = values(text, [*SIGNATURE_NAMES, "supply", "done", *(f"bit{bit}" for bit in range(5))], "the calibration deck")
+    if first["done"] < first["supply"] / 2:
+        return first, None, float("nan"), 0, float("nan")
+    code = code_of([first[f"bit{bit}"] for bit in range(5)], first["supply"])
+    second = held_runs(folder, header, netlist, vdd, temperature, code)
+    difference = signature_difference_mv(first, second)
+    if difference > SIGNATURE_LIMIT_MV:
+        raise BenchError(f"the two decks' 27 C signatures differ by {difference:.4f} mV, so they did not simulate one sample")
+    edges, fall = falling_trip(read(folder / "hold.data", ["time", "v(vdd)", "v(rst_n)"]), FALL_FROM)
+    return first, code, difference, edges, fall
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
 
-    calibration = folder / "calibration.sp"
-    calibration.write_text(calibration_deck(header, netlist, cosim_wrapper(folder), vdd))
-    text = simulate(calibration, "the calibration deck")
-    first = values(text, [*SIGNATURE_NAMES, "supply", "done", *(f"bit{bit}" for bit in range(5))], "the calibration deck")
+    first, code, difference, edges, fall = calibrate_and_hold(folder, header, netlist, vdd, temperature)
     print(f"signature_vref_mv = {first['sig_vref'] * 1e3:.4f}")
     print(f"signature_offset_mv = {(first['sig_inp'] - first['sig_inm']) * 1e3:.4f}")
-    if first["done"] < first["supply"] / 2:
+    if code is None:
         print("trip: the search never raised CAL_DONE, so no code is held")
         print("fall_edges = nan")
         print("fall_v = nan")
         return
-    code = code_of([first[f"bit{bit}"] for bit in range(5)], first["supply"])
     print(f"kept_code = {code}")
-
-    second = held_runs(folder, header, netlist, vdd, temperature, code)
-    difference = signature_difference_mv(first, second)
     print(f"signature_difference_mv = {difference:.4f}")
-    if difference > SIGNATURE_LIMIT_MV:
-        raise BenchError(f"the two decks' 27 C signatures differ by {difference:.4f} mV, so they did not simulate one sample")
-    edges, fall = falling_trip(read(folder / "hold.data", ["time", "v(vdd)", "v(rst_n)"]), FALL_FROM)
     print(f"fall_edges = {edges}")
     print(f"fall_v = {fall:.6g}")
 
