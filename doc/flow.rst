@@ -52,7 +52,8 @@ A missing or unreadable report, or a slack that no path sets, makes the bench fa
 Results
 -------
 
-From ``signoff sim signoff/irotrip.toml flow`` on the routed logic:
+From ``signoff sim signoff/irotrip.toml flow`` on the routed logic, and the same in the whole CI run of
+2026-12-22 named in the README:
 
 .. list-table::
    :header-rows: 1
