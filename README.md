@@ -160,7 +160,10 @@ A whole CI run (`.ci/run` in a fresh clone with an empty HOME, with `signoff run
 configurations, every corner, sample and planted fault) took 903 s on 8 cores on 2026-12-22, which is
 120.4 core-minutes of wall time, with 100.3 minutes of user and 2.2 minutes of system CPU time. The
 whole-monitor spec rows took 774 s of it. The run before this one's bench changes took 1477 s on 8
-cores, with 188 minutes of user CPU time.
+cores, with 188 minutes of user CPU time. The same CI, run again on a clean clone after the review's
+refactoring of the trip and model benches (no change to any deck), gave the same verdicts and took
+1032 s on 8 cores, 137.6 core-minutes of wall time and 117.2 minutes of CPU time, so the run time on this
+machine varies by about 15% from one run to the next.
 
 ## Files
 
