@@ -36,8 +36,14 @@ module irotrip_ctrl (
   logic [2:0] bit_index;
   logic [4:0] trial;  // code under test
   logic [4:0] kept;  // code that the search settled on
+  logic [4:0] kept_check;  // complement of kept
+  logic       done_flag;  // the final check passed
+  logic       done_check;  // complement of done_flag
+  logic       held_valid;
   logic [4:0] decided;
   logic       search_hyst_en;
+  logic       search_cal_mode;
+  logic       search_hyst_force;
 
   // RESETS
   // Both asynchronous clears come straight from input pins. por_n clears
@@ -58,11 +64,22 @@ module irotrip_ctrl (
   // only while the clock runs, which the port rules require until CAL_DONE.
   assign run = enable_sync[1] & bias_sync[1] & ~cal_done;
 
+  // HELD STATE CHECK
+  // The kit flops can lose their state when the supply returns from a dip that
+  // leaves por_n high. The held code and flag are stored twice, the second copy
+  // inverted, and CAL_DONE is only reported while every pair disagrees. An upset
+  // then reads as an uncalibrated part with RST_N low, never as a wrong code.
+  assign held_valid = (kept_check == ~kept) && (done_check == ~done_flag);
+  assign cal_done   = done_flag & held_valid;
+
   // OUTPUTS
-  // trial is already the kept code when CAL_DONE rises, and the search clears
-  // it one edge later, so the OR holds the code without a glitch.
-  assign trim    = trial | (kept & {5{cal_done}});
-  assign hyst_en = search_hyst_en | cal_done;
+  // trial is already the kept code when CAL_DONE rises, so the select does not
+  // move the reference. Once CAL_DONE is high, nothing the search holds reaches
+  // the reference, the mux or the hysteresis.
+  assign trim       = cal_done ? kept : trial;
+  assign cal_mode   = search_cal_mode & ~cal_done;
+  assign hyst_force = search_hyst_force & ~cal_done;
+  assign hyst_en    = search_hyst_en | cal_done;
 
   // COMPARATOR SAMPLES
   always_ff @(posedge clk or negedge search_clear_n)
@@ -75,21 +92,21 @@ module irotrip_ctrl (
 
   always_ff @(posedge clk or negedge search_clear_n)
     if (!search_clear_n) begin
-      state          <= IDLE;
-      count          <= 2'd0;
-      bit_index      <= 3'd0;
-      trial          <= 5'd0;
-      cal_mode       <= 1'b0;
-      search_hyst_en <= 1'b0;
-      hyst_force     <= 1'b0;
+      state             <= IDLE;
+      count             <= 2'd0;
+      bit_index         <= 3'd0;
+      trial             <= 5'd0;
+      search_cal_mode   <= 1'b0;
+      search_hyst_en    <= 1'b0;
+      search_hyst_force <= 1'b0;
     end else if (!run) begin
-      state          <= IDLE;
-      count          <= 2'd0;
-      bit_index      <= 3'd0;
-      trial          <= 5'd0;
-      cal_mode       <= 1'b0;
-      search_hyst_en <= 1'b0;
-      hyst_force     <= 1'b0;
+      state             <= IDLE;
+      count             <= 2'd0;
+      bit_index         <= 3'd0;
+      trial             <= 5'd0;
+      search_cal_mode   <= 1'b0;
+      search_hyst_en    <= 1'b0;
+      search_hyst_force <= 1'b0;
     end else begin
       count <= count + 2'd1;
 
@@ -103,10 +120,10 @@ module irotrip_ctrl (
 
         SETTLE:
         if (count == 2'd3 && good_sample && good_previous) begin
-          state     <= PRESET;
-          cal_mode  <= 1'b1;
-          bit_index <= 3'd4;
-          trial     <= 5'b10000;
+          state           <= PRESET;
+          search_cal_mode <= 1'b1;
+          bit_index       <= 3'd4;
+          trial           <= 5'b10000;
         end
 
         // The reference moves by half its range to mid scale here, the
@@ -130,9 +147,9 @@ module irotrip_ctrl (
               count <= 2'd1;
             end
           end else if (decided == 5'd0 || decided == 5'd31) begin
-            state    <= SETTLE;
-            cal_mode <= 1'b0;
-            trial    <= 5'd0;
+            state           <= SETTLE;
+            search_cal_mode <= 1'b0;
+            trial           <= 5'd0;
           end else begin
             state <= VERIFY_LOW;
             trial <= decided - 5'd1;
@@ -145,31 +162,31 @@ module irotrip_ctrl (
             state <= VERIFY_HIGH;
             trial <= (kept == 5'd30) ? 5'd31 : kept + 5'd2;
           end else begin
-            state    <= SETTLE;
-            cal_mode <= 1'b0;
-            trial    <= 5'd0;
+            state           <= SETTLE;
+            search_cal_mode <= 1'b0;
+            trial           <= 5'd0;
           end
         end
 
         VERIFY_HIGH:
         if (count == 2'd3) begin
           if (!good_sample) begin
-            state          <= CHECK;
-            cal_mode       <= 1'b0;
-            search_hyst_en <= 1'b1;
-            hyst_force     <= 1'b1;
-            trial          <= kept;
+            state             <= CHECK;
+            search_cal_mode   <= 1'b0;
+            search_hyst_en    <= 1'b1;
+            search_hyst_force <= 1'b1;
+            trial             <= kept;
           end else begin
-            state    <= SETTLE;
-            cal_mode <= 1'b0;
-            trial    <= 5'd0;
+            state           <= SETTLE;
+            search_cal_mode <= 1'b0;
+            trial           <= 5'd0;
           end
         end
 
         // The held side takes the decision at count 2. A pass clears run, so
         // the search goes idle at the next edge. A failure starts again here.
         CHECK: begin
-          if (count == 2'd2) hyst_force <= 1'b0;
+          if (count == 2'd2) search_hyst_force <= 1'b0;
           if (count == 2'd3) begin
             state          <= SETTLE;
             search_hyst_en <= 1'b0;
@@ -182,16 +199,24 @@ module irotrip_ctrl (
     end
 
   // HELD CODE AND FLAG
-  // Cleared by por_n alone. cal_done is the capture flop of the final check,
-  // so a sample that resolves late cannot leave the flag and the code apart.
+  // Cleared by por_n alone, to a state that fails the check. done_flag is the
+  // capture flop of the final check, so a sample that resolves late cannot leave
+  // the flag and the code apart.
   always_ff @(posedge clk or negedge por_n)
     if (!por_n) begin
-      kept     <= 5'd0;
-      cal_done <= 1'b0;
+      kept       <= 5'd0;
+      kept_check <= 5'd0;
+      done_flag  <= 1'b0;
+      done_check <= 1'b0;
     end else if (run) begin
-      if (state == SEARCH && count == 2'd3 && bit_index == 3'd0 && decided != 5'd0 && decided != 5'd31)
-        kept <= decided;
-      if (state == CHECK && count == 2'd2) cal_done <= good;
+      if (state == SEARCH && count == 2'd3 && bit_index == 3'd0 && decided != 5'd0 && decided != 5'd31) begin
+        kept       <= decided;
+        kept_check <= ~decided;
+      end
+      if (state == CHECK && count == 2'd2) begin
+        done_flag  <= good;
+        done_check <= ~good;
+      end
     end
 
 endmodule

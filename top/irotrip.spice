@@ -37,10 +37,13 @@ xbuf_hyst_force hyst_force_l VSS VSS VDD VDD hyst_force_a sky130_fd_sc_hd__buf_1
 xbuf_cal_done cal_done_l VSS VSS VDD VDD CAL_DONE sky130_fd_sc_hd__buf_1
 
 * OUTPUT PORTS
-xbuf_out0 trim0_a VSS VSS VDD VDD TRIM0 sky130_fd_sc_hd__buf_1
-xbuf_out1 trim1_a VSS VSS VDD VDD TRIM1 sky130_fd_sc_hd__buf_1
-xbuf_out2 trim2_a VSS VSS VDD VDD TRIM2 sky130_fd_sc_hd__buf_1
-xbuf_out3 trim3_a VSS VSS VDD VDD TRIM3 sky130_fd_sc_hd__buf_1
-xbuf_out4 trim4_a VSS VSS VDD VDD TRIM4 sky130_fd_sc_hd__buf_1
+* The TRIM pins carry the held code only while CAL_DONE is high, so the trials of
+* a search, or a code left behind when the held-state check clears CAL_DONE, read
+* as code 0 outside.
+xgate_out0 trim0_a CAL_DONE VSS VSS VDD VDD TRIM0 sky130_fd_sc_hd__and2_1
+xgate_out1 trim1_a CAL_DONE VSS VSS VDD VDD TRIM1 sky130_fd_sc_hd__and2_1
+xgate_out2 trim2_a CAL_DONE VSS VSS VDD VDD TRIM2 sky130_fd_sc_hd__and2_1
+xgate_out3 trim3_a CAL_DONE VSS VSS VDD VDD TRIM3 sky130_fd_sc_hd__and2_1
+xgate_out4 trim4_a CAL_DONE VSS VSS VDD VDD TRIM4 sky130_fd_sc_hd__and2_1
 
 .ends irotrip

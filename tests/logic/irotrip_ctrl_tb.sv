@@ -482,6 +482,93 @@ module irotrip_ctrl_tb;
     $display("case bias in the search: %0d cycles after bias_ok returned, code %0d", cycles, trim);
   endtask
 
+  // Values forced onto flops, static since a force cannot reference an automatic
+  logic [4:0] code_upset;
+  logic       flag_upset;
+
+  // A supply that returns from about 0.5 to 0.7 V can flip kit flops with por_n
+  // still high. Each held flop is flipped in turn after calibration, with VCAL
+  // removed and the clock stopped at CAL_DONE: CAL_DONE must fall at once with
+  // the mux on the divider and no forced hysteresis, and the chip's restart must
+  // calibrate again. The TRIM pins follow CAL_DONE in the top level, so the
+  // search's last trial on trim is not seen outside.
+  task automatic case_upset_held();
+    int cycles;
+    for (int flop = 0; flop < 12; flop++) begin
+      power_on(1.8);
+      vcal = 0.54;
+      offset = 0.0005 * flop;
+      run_search(60, cycles);
+      expect_done("held upset", cycles, expected_code(), 40);
+      vcal = 0.0;
+      clock_run = 1'b0;
+      #20000;
+      if ((^{dut.kept, dut.kept_check, dut.done_flag, dut.done_check}) === 1'bx) fail("held upset: unknown held state");
+
+      if (flop < 5) begin
+        code_upset = dut.kept ^ (5'b00001 << flop);
+        force dut.kept = code_upset;
+        #1 release dut.kept;
+      end else if (flop < 10) begin
+        code_upset = dut.kept_check ^ (5'b00001 << (flop - 5));
+        force dut.kept_check = code_upset;
+        #1 release dut.kept_check;
+      end else if (flop == 10) begin
+        flag_upset = ~dut.done_flag;
+        force dut.done_flag = flag_upset;
+        #1 release dut.done_flag;
+      end else begin
+        flag_upset = ~dut.done_check;
+        force dut.done_check = flag_upset;
+        #1 release dut.done_check;
+      end
+      #100;
+      if (cal_done !== 1'b0 || cal_mode !== 1'b0 || hyst_force !== 1'b0)
+        fail($sformatf("held upset %0d: cal_done %b cal_mode %b hyst_force %b", flop, cal_done, cal_mode, hyst_force));
+
+      // The chip sees CAL_DONE low as a new power-on
+      #100000 en = 1'b0;
+      vcal = 0.54;
+      clock_run = 1'b1;
+      #50000;
+      run_search(60, cycles);
+      expect_done($sformatf("search after held upset %0d", flop), cycles, expected_code(), 40);
+    end
+    $display("case held upset: 12 flops, each cleared CAL_DONE and calibrated again");
+  endtask
+
+  // Flops of the search flipped after calibration must not reach the outputs.
+  task automatic case_upset_search();
+    int cycles;
+    power_on(1.8);
+    vcal = 0.54;
+    offset = 0.002;
+    run_search(60, cycles);
+    expect_done("search upset", cycles, expected_code(), 40);
+    hold_code();
+    vcal = 0.0;
+    clock_run = 1'b0;
+    #20000;
+    force dut.trial = 5'b10101;
+    force dut.search_cal_mode = 1'b1;
+    force dut.search_hyst_force = 1'b1;
+    #1 release dut.trial;
+    release dut.search_cal_mode;
+    release dut.search_hyst_force;
+    #100;
+    if (cal_done !== 1'b1 || cal_mode !== 1'b0 || hyst_force !== 1'b0 || hyst_en !== 1'b1)
+      fail($sformatf("search upset: cal_done %b cal_mode %b hyst_force %b hyst_en %b",
+                     cal_done, cal_mode, hyst_force, hyst_en));
+
+    // With the clock back the search falls idle and the outputs stay
+    clock_run = 1'b1;
+    repeat (4) @(posedge clk);
+    #100;
+    if (dut.trial !== 5'd0 || dut.search_cal_mode !== 1'b0) fail("search upset: the search did not go idle");
+    watch_code = 1'b0;
+    $display("case search upset: code %0d held", trim);
+  endtask
+
   task automatic report();
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
@@ -509,6 +596,8 @@ module irotrip_ctrl_tb;
     case_power_on_after_done();
     case_power_on_in_search();
     case_bias_in_search();
+    case_upset_held();
+    case_upset_search();
     report();
     $finish;
   end
