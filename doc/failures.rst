@@ -151,6 +151,35 @@ Half step under mismatch set by the trim's error at mid code
   about a quarter of the present unit mismatch, or 16 times the unit area, and the reference's
   capacitance and settling, already missed, grow with it. Not fixed; the row is open.
 
+Half step under mismatch, three attempts at the major carry
+  Each attempt was run with vref_dc at tt and 8 samples, vref_dc at ss_cold and ff_hot without
+  mismatch, and vref_settle at ss_cold (schematic). The committed cell gave a ratio of -0.04 to 1.20
+  (3 sigma), a capture error of 1.62 mV and 194.2 nA at ff_hot in the same runs.
+
+  - Switched bottom units as two strings of eight, four times the area: 0.12 to 0.91. The local
+    step's spread fell only from 0.58 to 0.49 mV (sd), which points to the top natives as the larger
+    part of the error.
+    The extra strings slowed the settling, and vref_capture was missed at 4.09 mV against 2 mV.
+  - trim4 to trim1 decoded in the cell into a thermometer of 15 segments of two units, trim0 left
+    binary: 0.41 to 0.63. Code 15 to 17 now swaps one segment, and the local step's spread fell to
+    0.087 mV. The half-step unit's own spread (0.041 mV) then sets most of the ratio's spread.
+    Nothing else broke. With the 108-transistor decoder the current at ff_hot rose by 0.6 nA, and
+    the capture error rose to 1.91 mV.
+  - The segments with a half-step unit of four strings of sixteen at l=0.372 um: 0.45 to 0.54, and
+    every vref_dc row met at the three corners. The capture error after the 16 to 24 step rose to
+    2.15 mV against 2 mV, about 0.28 mV from the segments and 0.25 mV from the larger unit, and
+    vref_settle went to 52.8 us.
+
+  Meeting the row this way needs the reference to settle about 0.15 mV closer at the capture after
+  the 16 to 24 step at ss_cold, which the cell cannot do within its current (see below). The cell
+  stays as it was.
+
+Reference settling rows out of reach
+  The output time constant is the native's current at ss_cold against the output's capacitance, and
+  the cell's current at ff_hot already stands at 194.2 nA of its 200 nA (vref_dc, schematic). The
+  same cell draws 1.08 nA at ss_cold, so the three times the current that a 0.5 mV settle after the
+  largest step needs would take ff_hot far above its row. The 0.1 mV one-code settle needs more.
+
 Single bottom devices spoil the temperature behaviour
   Single pfet_01v8 bottom units (w=0.42, l from 0.5 to 2.0 um) make the reference drift up by 4 to
   11 mV at 70 C, and move the zero-TC level to 0.49 to 0.53 V. The two-device stacks were kept.
@@ -369,6 +398,13 @@ Comparator offset beyond 5 mV on the extracted comparator, three sizings
   The pair's area sets the offset against the load on the reference, and the mirror's area sets it
   against the resolution at ss_cold, and the drawn comparator sits at both of those limits. The
   drawing stays as it was.
+
+Comparator load on inm at 80.2 fF at ss_cold
+  The schematic comparator loads inm with 77.7 fF at ss_cold and the extracted one with 80.2 fF,
+  against 79.0 fF (comparator_dc, extracted). The difference is the drawing's parasitic capacitance
+  on inm. Three drawings of the pair and the bias-sense replica gave 80.0 to 80.7 fF.
+  What each of them changed, and each one's own figure, were not recorded. The load at tt (81.0 fF
+  against 81.7 fF) is met.
 
 Verilog-A model
 ---------------
