@@ -113,11 +113,14 @@ xdead_pull stage dead VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 
 * HYSTERESIS GATING
 * hyst_on = hyst_force or (hyst_en and not good), taken from stage_n behind the regenerative stage.
-xaoi_pa aoi_p hyst_en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xaoi_pb aoi_p stage_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xaoi_pc hyst_on_n hyst_force aoi_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xaoi_na hyst_on_n hyst_en aoi_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xaoi_nb aoi_n stage_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The stage_n devices sit at the output and the static inputs at the rails, so that in monitor mode
+* the stacks' inner nodes are held at a rail. With the order reversed, aoi_n floated after each rising
+* decision, and with 6 to 10 us time steps the trapezoidal rule threw it to 2.7 V and the gate back.
+xaoi_pa hyst_on_n hyst_en aoi_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xaoi_pb hyst_on_n stage_n aoi_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xaoi_pc aoi_p hyst_force VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xaoi_na aoi_n hyst_en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xaoi_nb hyst_on_n stage_n aoi_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xaoi_nc hyst_on_n hyst_force VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhyst_inv_p hyst_on hyst_on_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhyst_inv_n hyst_on hyst_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

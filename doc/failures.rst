@@ -62,6 +62,26 @@ Hysteresis of 14.2 mV with a 4:3 width ratio
   which reads as high at that supply. It now compares against a 5 nA sink mirrored from a local copy
   of the bias, and ``good`` stays low until the supply passes 1.25 to 1.42 V, depending on corner.
 
+``good`` fell back 9 us after a rising decision at the ff, high-passives crossing
+  At ff, 70 C and 1.95 V with high resistors and capacitors, ``good`` rose on the monitor-mode ramp
+  of ``comparator_tran`` and fell again 9 us later with the input 10.2 mV above its trip, so the
+  falling delay was not measured (extracted comparator). The same deck gave one clean edge with
+  0.2 us steps or with gear integration, and of maximum steps from 4 to 20 us only the bench's 10 us
+  fell back. The cause was the node between the hysteresis gate's two nMOS (aoi_n), which floated
+  after each rising decision, with the hyst_en device on at the output and the stage_n device off at
+  the rail. The trapezoidal rule carried the edge's current into the next long step, threw aoi_n to
+  2.7 V, and the gate settled in its other state. The stage_n devices of both stacks now sit at the
+  output and the static inputs at the rails, so no node of the gate floats in monitor mode. The
+  crossing then gives one edge each way, a delay of 8.5 us and a resolution of 12.8 us
+  (``comparator_tran`` at ff_high_passives, extracted), and two rows now count the edges of ``good``
+  on the monitor ramp.
+
+  The offset figures of ``comparator_dc`` moved with the new gate although the trips did not. That
+  deck reads inp less inm at the edge of ``good``, where the decision kicks inm by up to 0.5 mV, and
+  the new gate moved the time steps into that edge. At ss_cold the source stood at -0.284 mV at both
+  falling trips in monitor mode, and the reading went from -0.282 to -0.084 mV (single run,
+  extracted).
+
 Bias
 ----
 

@@ -78,6 +78,19 @@ meas tran t_fall_monitor when v(good)=v(half) fall=1
 meas tran rise_monitor find diff at=t_rise_monitor
 meas tran fall_monitor find diff at=t_fall_monitor
 
+* EDGES ON THE MONITOR RAMP
+* One each way. A decision that falls back shows here as three.
+let n = length(time)
+let t_step = time[1,n-1]
+let high = v(good) gt v(half)
+let good_step = abs(high[1,n-1] - high[0,n-2])
+let rising = t_step lt 8m
+let falling = t_step ge 8m
+let monitor_rise_edges = floor(mean(good_step * rising) * (n - 1) + 0.5)
+let monitor_fall_edges = floor(mean(good_step * falling) * (n - 1) + 0.5)
+echo "monitor_rise_edges = $&monitor_rise_edges"
+echo "monitor_fall_edges = $&monitor_fall_edges"
+
 * 10 MV BEYOND EACH TRIP IN MONITOR MODE
 let below = fall_monitor - 30m
 let above = rise_monitor + 30m
