@@ -61,9 +61,12 @@ xload_dio dio dio VSS VSS sky130_fd_pr__nfet_01v8 w=4.06 l=12 ad=1.18 as=1.18 pd
 xload_dio_h dio dio VSS VSS sky130_fd_pr__nfet_01v8 w=0.94 l=12 ad=0.27 as=0.27 pd=2.46 ps=2.46
 xload_out out1 dio VSS VSS sky130_fd_pr__nfet_01v8 w=4.06 l=12 ad=1.18 as=1.18 pd=8.7 ps=8.7
 xload_out_h hyst_drain dio VSS VSS sky130_fd_pr__nfet_01v8 w=0.94 l=12 ad=0.27 as=0.27 pd=2.46 ps=2.46 $ width set in simulation for 10 mV
-xhyst_sw out1 hyst_on_n hyst_drain VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhyst_sw out1 hyst_late_n hyst_drain VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * xhyst_sw drops its channel charge on out1 as it opens, against the decision that opened it, and
-* can undo a slow decision. The dummy, driven the other way with half the channel, cancels it.
+* can undo a slow decision. The dummy, driven the other way with half the channel, cancels it. The
+* switch is driven one inverter after the dummy, so the dummy's charge comes first and helps the
+* decision. Driven together, the switch's charge came first, and out1 dipped 60 mV in the middle of
+* a slow falling decision at ss_cold.
 xhyst_dummy out1 hyst_on out1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * OUT1 CLAMP
@@ -124,5 +127,7 @@ xaoi_nb hyst_on_n stage_n aoi_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12
 xaoi_nc hyst_on_n hyst_force VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhyst_inv_p hyst_on hyst_on_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhyst_inv_n hyst_on hyst_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhyst_late_p hyst_late_n hyst_on VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhyst_late_n hyst_late_n hyst_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends irotrip_comparator

@@ -72,15 +72,25 @@ Hysteresis of 14.2 mV with a 4:3 width ratio
   the rail. The trapezoidal rule carried the edge's current into the next long step, threw aoi_n to
   2.7 V, and the gate settled in its other state. The stage_n devices of both stacks now sit at the
   output and the static inputs at the rails, so no node of the gate floats in monitor mode. The
-  crossing then gives one edge each way, a delay of 8.5 us and a resolution of 12.8 us
+  crossing then gives one edge each way, a delay of 8.6 us and a resolution of 12.7 us
   (``comparator_tran`` at ff_high_passives, extracted), and two rows now count the edges of ``good``
   on the monitor ramp.
 
-  The offset figures of ``comparator_dc`` moved with the new gate although the trips did not. That
-  deck reads inp less inm at the edge of ``good``, where the decision kicks inm by up to 0.5 mV, and
-  the new gate moved the time steps into that edge. At ss_cold the source stood at -0.284 mV at both
-  falling trips in monitor mode, and the reading went from -0.282 to -0.084 mV (single run,
-  extracted).
+  The reordered gate switches sooner, and on the weak-source crossing at ss_cold, mismatch sample 5
+  counted three edges of ``good`` at the falling trip (gear, 2 us steps). The hysteresis switch
+  opened while stage was still near 0.62 V, and its charge pulled out1 down 60 mV in the middle of
+  the decision, before the dummy's charge arrived. In a 1.8 ms excerpt of that deck at 10 ns steps
+  both gates gave one edge, with dips of 50 mV (old order) and 60 mV (new order). The switch is now
+  driven from hyst_on through one more inverter, so the dummy acts first, and the dip in the same
+  excerpt is 11 mV. The eight samples then give one edge each way (``comparator_crossing_source``
+  at ss_cold, extracted).
+
+  The offset figures of ``comparator_dc`` moved with both changes although the trips did not. That
+  deck reads inp less inm at the edge of ``good``, where the trapezoidal rule rings on inm by up to
+  1.3 mV behind its 1 Mohm source. At ff_hot the ramp stood at -0.132 mV at the monitor-mode fall
+  and at -0.126 mV at the search's fall, a shift of -0.006 mV, while the deck read 0.445 mV
+  (single run, extracted). With 8 samples at tt the deck read an offset of 3.98 mV and a shift of
+  0.740 mV (3 sigma), against 5.54 and -0.376 mV before both changes.
 
 Bias
 ----

@@ -768,11 +768,13 @@ def draw_comparator(layout, schematic):
     # LOGIC, below the mirror and under the devices that it drives
     logic = out_x - 10.0
     rows.add("n", [(ground, [single(name) for name in ("xsense_dio_a", "xsense_dio_b", "xsense_sink", "xsense_leak",
-                                                       "xaoi_na", "xaoi_nb", "xaoi_nc", "xhyst_inv_n", "xdead_n",
-                                                       "xgood_n", "xen_inv_n", "xsel_na", "xsel_nb", "xsel_nc")])],
+                                                       "xaoi_na", "xaoi_nb", "xaoi_nc", "xhyst_inv_n", "xhyst_late_n",
+                                                       "xdead_n", "xgood_n", "xen_inv_n", "xsel_na", "xsel_nb",
+                                                       "xsel_nc")])],
              gates_up=True, x=logic - 12.0)
-    rows.add("p", [("VDD", [single(name) for name in ("xaoi_pa", "xaoi_pb", "xaoi_pc", "xhyst_inv_p", "xdead_p", "xgood_p",
-                                                      "xen_inv_p", "xsel_pa", "xsel_pb", "xsel_pc")])],
+    rows.add("p", [("VDD", [single(name) for name in ("xaoi_pa", "xaoi_pb", "xaoi_pc", "xhyst_inv_p", "xhyst_late_p",
+                                                      "xdead_p", "xgood_p", "xen_inv_p", "xsel_pa", "xsel_pb",
+                                                      "xsel_pc")])],
              gates_up=False, x=logic)
 
     placed = [island for row in rows.rows for _body, islands in row["segments"] for island in islands]
