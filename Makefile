@@ -43,12 +43,9 @@ build/irotrip_ctrl_routed.spice: build/irotrip_ctrl_routed.json $(FLOW_RESULTS)/
 	python3 scripts/yosys_to_spice.py $< $@ --kit $(KIT_SPICE) --ports "$(CTRL_PORTS)" --subckt irotrip_ctrl_routed \
 	  --spef $(FLOW_RESULTS)/6_final.spef --source "the stock flow's routed netlist (scripts/flow.sh)"
 
-# The kit-cell benches share these clocks; the files are committed.
+# The kit-cell benches share this clock; the file is committed.
 benches/clock.spice: scripts/clock_pwl.py
 	python3 scripts/clock_pwl.py $@
-
-benches/clock_long.spice: scripts/clock_pwl.py
-	python3 scripts/clock_pwl.py $@ --stop 6.8e-3 --name irotrip_clock_long
 
 # DRAWN CORE
 layout: build/layout/irotrip_divider.gds build/layout/irotrip_comparator.gds

@@ -1,40 +1,36 @@
-irotrip brown-outs into the power-on zone with the logic as kit cells at transistor level
+irotrip brown-out into the power-on zone with the logic as kit cells at transistor level
 .include ../top/irotrip.spice
 .include ../logic/irotrip_logic_cells.spice
-.include clock_long.spice
+.include clock.spice
 .options klu bypass=1
 
 * SUPPLY
-* Power-up and search, then dips held 100 us, 1 ms apart: to 0.85, 0.75, 0.65,
-* 0.55 and 0.50 V with 20 us edges, and to 0.50 V with 200 us edges.
-vsupply vdd 0 pwl(0 0 10u {vdd}
-+ 0.6m {vdd} 0.62m 0.85 0.72m 0.85 0.74m {vdd}
-+ 1.6m {vdd} 1.62m 0.75 1.72m 0.75 1.74m {vdd}
-+ 2.6m {vdd} 2.62m 0.65 2.72m 0.65 2.74m {vdd}
-+ 3.6m {vdd} 3.62m 0.55 3.72m 0.55 3.74m {vdd}
-+ 4.6m {vdd} 4.62m 0.50 4.72m 0.50 4.74m {vdd}
-+ 5.6m {vdd} 5.8m 0.50 5.9m 0.50 6.1m {vdd} 6.8m {vdd})
+* Power-up and search, then one dip to {dip} with edges of {tedge}, held 100 us,
+* and 300 us at the corner supply.
+.param tdip = 600u dip = 0.5 tedge = 20u
+.csparam back_at = {tdip + 2 * tedge + 100u}
+.csparam read_at = {tdip + 2 * tedge + 400u}
+.csparam run_end = {tdip + 2 * tedge + 410u}
+vsupply vdd 0 pwl(0 0 10u {vdd} {tdip} {vdd} {tdip + tedge} {dip}
++ {tdip + tedge + 100u} {dip} {tdip + 2 * tedge + 100u} {vdd} {tdip + 2 * tedge + 410u} {vdd})
 
 * CHIP SIDE
-* The chip runs the clock and offers VCAL only while CAL_DONE is low, and holds
-* EN high, so a part that reports itself uncalibrated after a dip calibrates
-* again before the next one. The clock has 20 ns edges at its source and is
-* gated by a kit cell on the monitored supply, as the chip's own logic would
-* gate it. VCAL's switch is the chip's, outside the monitor.
-xclock clk_src irotrip_clock_long
-xgate_clk cal_done clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__and2b_1
+* CLK and EN come from kit buffers on the monitored supply, as the chip's own
+* logic would drive them, so both sag with the dip. The clock has 20 ns edges
+* and stops at 480 us, and VCAL is removed at 500 us.
+xclock clk_src irotrip_clock
+xbuf_clk_src clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_1
 ven en_src 0 pwl(0 0 60u 0 60.1u {vdd})
 xbuf_en_src en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
-bcal cal_src 0 v = 0.54 * min(max(1 - 2 * v(cal_done) / max(v(vdd), 0.5), 0), 1)
+vcal cal_src 0 pwl(0 0.54 500u 0.54 501u 0)
 rcal cal_src vcal 10k
-ccal vcal 0 1p
 
 * MONITOR
 .include dut.spice
 
 .save v(vdd) v(rst_n) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.por_n)
 .control
-tran 0.1u 6.8m 0 2u
+tran 0.1u $&run_end 0 2u
 
 * LEVELS AGAINST HALF THE SUPPLY
 let half = v(vdd) / 2
@@ -43,48 +39,30 @@ let done = v(cal_done) gt half
 let released = v(rst_n) gt half
 let por_low = v(xdut.por_n) lt half
 
-* EACH DIP
-* Before it, the part must be calibrated. 150 us after the supply is back, the
-* dip has either kept the code with CAL_DONE high and RST_N released, or left
-* code 0 and CAL_DONE low with RST_N low all along since the return. Anything
-* else is a mix, and the figures are nan when the part was not calibrated.
-let starts = vector(6)
-let starts[0] = 0.6m
-let starts[1] = 1.6m
-let starts[2] = 2.6m
-let starts[3] = 3.6m
-let starts[4] = 4.6m
-let starts[5] = 5.6m
-let backs = starts + 140u
-let backs[5] = 6.1m
-let calibrated_all = 1
-let index = 0
-foreach label 085 075 065 055 050 slow
-  let before = starts[index] - 20u
-  let after = backs[index] + 150u
-  let back = backs[index]
-  let start = starts[index]
-  meas tran code_before find code at=$&before
-  meas tran done_before find done at=$&before
-  meas tran code_after find code at=$&after
-  meas tran done_after find done at=$&after
-  meas tran released_after find released at=$&after
-  meas tran released_peak max released from=$&back to=$&after
-  meas tran por_fell max por_low from=$&start to=$&after
-  let kept = (code_after eq code_before) * (done_after gt 0.5) * (released_after gt 0.5)
-  let cleared = (code_after eq 0) * (done_after lt 0.5) * (released_peak lt 0.5)
-  if done_before gt 0.5
-    let mixed = 1 - kept - cleared
-    echo "kept_$label = $&kept"
-    echo "cleared_$label = $&cleared"
-    echo "por_$label = $&por_fell"
-    echo "mixed_$label = $&mixed"
-  else
-    let calibrated_all = 0
-    echo "mixed_$label = nan"
-  end
-  let index = index + 1
+* BEFORE THE DIP
+meas tran code_before find code at=580u
+meas tran calibrated find done at=580u
+
+* AFTER THE DIP
+* Kept: the same code, CAL_DONE high and RST_N released again at the end.
+* Cleared: code 0 and CAL_DONE low at the end, with RST_N low from the return
+* of the supply on. Anything else is a mix, and nan without a finished search.
+meas tran code_after find code at=$&read_at
+meas tran done_after find done at=$&read_at
+meas tran released_after find released at=$&read_at
+meas tran released_peak max released from=$&back_at to=$&run_end
+meas tran por_cleared max por_low from=600u to=$&run_end
+let kept = (code_after eq code_before) * (done_after gt 0.5) * (released_after gt 0.5)
+let cleared = (code_after eq 0) * (done_after lt 0.5) * (released_peak lt 0.5)
+if calibrated gt 0.5
+  let mixed = 1 - kept - cleared
+  echo "kept = $&kept"
+  echo "cleared = $&cleared"
+  echo "mixed = $&mixed"
+else
+  echo "kept = nan"
+  echo "cleared = nan"
+  echo "mixed = nan"
 end
-echo "calibrated_all = $&calibrated_all"
 .endc
 .end

@@ -29,7 +29,6 @@ def main():
     parser.add_argument("--stop", type=float, default=480e-6, help="last edge, after which the clock rests low")
     parser.add_argument("--edge", type=float, default=20e-9)
     parser.add_argument("--step", type=float, default=1e-9)
-    parser.add_argument("--name", default="irotrip_clock", help="subcircuit name")
     arguments = parser.parse_args()
 
     # A kit buffer's output crosses mid-rail 47 to 51% into a rising edge and 57 to 64% into a falling
@@ -46,11 +45,11 @@ def main():
         f"* from {rising[0]:.0%} to {rising[1]:.0%} of each rising edge and {falling[0]:.0%} to {falling[1]:.0%} of each falling one",
         "* lie on the ramp and change nothing but ngspice's time step.",
         "",
-        f".subckt {arguments.name} out",
+        ".subckt irotrip_clock out",
         "vclock out 0 pwl(",
     ]
     lines += [f"+ {time:.12g} {value}" for time, value in points]
-    lines += ["+ )", f".ends {arguments.name}", ""]
+    lines += ["+ )", ".ends irotrip_clock", ""]
     Path(arguments.output).write_text("\n".join(lines))
     return 0
 
