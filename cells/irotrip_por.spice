@@ -1,52 +1,60 @@
 .subckt irotrip_por VDD VSS por_n
 
-* LEVEL DETECTOR
-* The detector pMOS, gate on VSS, takes sense high once it outruns the native
-* sink. Both move the same way over the corners, so the level stays near 0.75 V.
-xdetect sense VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the rising level against the sink
-xhyst_leg hyst_mid VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four detectors in parallel, about 0.1 V of hysteresis
-xhyst_switch sense sense_n hyst_mid VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsink sense VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ zero-VGS native, 0.03 to 1.5 nA over the corners, the cell current
-xcsense sense VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ keeps sense low on a fast power-up
-xsense_p sense_n sense VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, so sense_n is high from 0.3 V up; long for its leakage at ff_hot
-xsense_n sense_n sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * SUPPLY MEMORY
-* memory sits at VDD while the supply is up. When the supply falls faster than
-* the detector can follow, the native diode takes memory down with it, so a
-* deep dip leaves memory low however short the detector's reply.
-xcharge0 charge1 sense_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three in series, slow enough that lost rises first after a deep dip
-xcharge1 charge2 sense_n charge1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcharge2 memory sense_n charge2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclear memory sense_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, outruns the follower's zero-VGS current at low supply
-xfollow memory memory VDD VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ native diode to VDD
-xcmemory memory VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* The detector runs from memory, which follows VDD down at once through the
+* native diode but comes back only at the mirror's current. After a dip, the
+* detector still sees the bottom of the dip for the tens of microseconds that its
+* nanoamp sink needs to decide, however fast the supply returns. While por_n is
+* low the mirror gate is pulled to VSS, so memory is back at VDD before the release.
+xfollow memory memory VDD VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, memory about 15 mV above a dip at ss_cold
+xref_sink mirror VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a quarter of the detector sink, same corner spread
+xref mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four times longer than each output
+xsupply0 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ five outputs, 1.8 to 4.5 times the detector sink
+xsupply1 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsupply2 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsupply3 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsupply4 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkick mirror delay_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the outputs fully on while por_n is low
+xcmemory memory VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF against about 5 fF on sense
 
-* MEMORY READ
-* The threshold is about 0.62 V at every corner. A dip to 0.9 V leaves memory
-* well above it and a dip to 0.3 V well below it.
-xread_p lost memory VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xread_n lost memory VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclost VDD lost sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ takes lost up with a fast power-up
-xlost_p lost_n lost VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlost_n lost_n lost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* LEVEL DETECTOR
+* The pMOS bodies on memory sit in their own n-well. The hvt detector tracks the
+* native sink over the corners within about 25 mV, so sense falls at 0.80 to 0.82 V
+* of memory. The hysteresis in VDD is smaller than the leg gives, because memory
+* sits a few millivolts below VDD except while por_n is low.
+xdetect sense VSS memory memory sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equals the sink near 0.85 V
+xhyst_leg hyst_mid VSS memory memory sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ doubles the pull-up while sense is high
+xhyst_switch sense sense_n hyst_mid memory sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsink sense VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ zero-VGS native, 0.03 to 1.5 nA over the corners, the cell current
+xsense_p sense_n sense memory memory sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, to keep sense light; still 2 nA at 0.72 V at ss_cold
+xsense_n sense_n sense VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, holds sense_n low from a low sense
 
 * RELEASE DELAY
-* hold rises at once and falls on a zero-VGS native, so por_n stays low for
-* 1 to 30 us after the supply is back, and the logic is cleared at full supply.
-xhold_p hold lost_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt for a fast power-up, long for its leakage
-xhold_switch hold lost_n hold_sink VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhold_sink hold_sink VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the delay, no current once hold is low
-xchold hold VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ to VSS, so a fast supply step does not lift hold
+* delay is cleared as soon as sense falls, and charges through four hvt devices
+* in series whose current grows steeply with the supply. A slow return therefore
+* rises well past 0.95 V before the release, while a fast power-up is released
+* within a few microseconds.
+xclear delay sense_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt and wide, driven from memory only
+xdelay_switch delay sense_n delay_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay0 delay_mid VSS delay_1 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four in series set the delay with the capacitor
+xdelay1 delay_1 VSS delay_2 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay2 delay_2 VSS delay_3 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay3 delay_3 VSS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay_follow delay delay VDD VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ takes delay down in a deep dip, where sense_n is too weak
+xcdelay delay VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ to VSS, so a fast supply step does not lift delay
 
 * OUTPUT
-xout_p por_n hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xout_n por_n hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The first stage switches near 0.65 V, below where delay is left by a dip to
+* 0.9 V and above where it is left by a dip to 0.5 V or lower.
+xready_p delay_n delay VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak against xready_n for the low threshold
+xready_n delay_n delay VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout_p por_n delay_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xout_n por_n delay_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcpor por_n VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ keeps por_n low on a fast power-up
 
 cwire_sense sense VSS 1f $ estimated wire load
 cwire_memory memory VSS 2f $ estimated wire load
-cwire_hold hold VSS 1f $ estimated wire load
+cwire_delay delay VSS 1f $ estimated wire load
 cwire_por_n por_n VSS 2f $ estimated wire load
 
 .ends irotrip_por

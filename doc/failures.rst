@@ -176,6 +176,30 @@ Falling level at 0.35 V
   A hysteresis leg of l=0.25 um was far stronger than its W/L suggests, because the pfet threshold
   falls at short lengths. The leg is now l=5 um.
 
+Dips to 0.5 to 0.75 V kept por_n high, and the kit-cell flops flipped on the return
+  The detector ran from VDD behind 32 fF and took hundreds of microseconds at ss_cold, so a dip held
+  100 us never reached it. The memory node followed VDD down but its charge chain refilled it within
+  the return edge, so the read stage never saw it low, and after a slow return por_n was released
+  with VDD still in the flops' upset zone (about 0.7 to 0.9 V). The detector now runs from the memory
+  node, which follows VDD down through a wide native diode and comes back only at a mirrored current
+  of 1.8 to 4.5 times the detector's own. The detector therefore keeps the bottom of the dip in front
+  of it for as long as its nanoamp sink needs. An hvt pMOS against the native sink tracks within
+  25 mV over the corners, and a 290 fF release node charges through four hvt devices in series, whose
+  current grows steeply with VDD.
+
+  ``signoff sim signoff/irotrip.toml por_zone`` on the schematic, one 100 us dip with edges of 1, 20
+  and 200 us:
+
+  - Every dip to 0.72 V or lower gives one low pulse at tt, ss_cold and ff_hot and the four crossings.
+    After 200 us edges por_n is released at 1.07 to 1.33 V, after faster edges at full supply.
+  - Dips to 0.85 and 0.9 V keep por_n high. At ss_cold a dip to 0.75 V with 1 or 20 us edges is kept,
+    because memory stays 15 to 20 mV above the bottom.
+  - At ss_cold the detector decides only after a fast return, and the low pulse at full supply is
+    0.3 to 2 us long.
+
+  The levels are 0.81 to 0.82 V falling and 0.85 to 0.86 V rising, the cell draws 1.96 nA at ff_hot,
+  and por_n rises at most 3 us after a 10 us power-up reaches the corner supply.
+
 Logic and reset stage
 ---------------------
 
