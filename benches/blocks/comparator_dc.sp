@@ -124,9 +124,17 @@ let diff = v(inp) - v(inm)
 meas tran t_fall_slow when v(good)=v(half) fall=1 from=1m to=9m
 meas tran t_rise_slow when v(good)=v(half) rise=1 from=10.5m to=18.5m
 meas tran t_fall_monitor_slow when v(good)=v(half) fall=1 from=21m to=29m
-meas tran fall_slow find diff at=t_fall_slow
-meas tran rise_slow find diff at=t_rise_slow
-meas tran fall_monitor_slow find diff at=t_fall_monitor_slow
+
+* The inputs are read 5 us before each edge, because the decision kicks both of them through the
+* pair's capacitance, and the value at the edge follows the time step. The 2.5 uV of ramp in 5 us
+* cancels in the offset and in the shift.
+let before_fall = t_fall_slow - 5e-6
+let before_rise = t_rise_slow - 5e-6
+let before_fall_monitor = t_fall_monitor_slow - 5e-6
+meas tran fall_slow find diff at=$&before_fall
+meas tran rise_slow find diff at=$&before_rise
+meas tran fall_monitor_slow find diff at=$&before_fall_monitor
+
 let offset = 500 * (rise_slow + fall_slow)
 let shift = 1000 * (fall_monitor_slow - fall_slow)
 let offset_monitor = offset + shift
