@@ -92,6 +92,21 @@ Hysteresis of 14.2 mV with a 4:3 width ratio
   (single run, extracted). With 8 samples at tt the deck read an offset of 3.98 mV and a shift of
   0.740 mV (3 sigma), against 5.54 and -0.376 mV before both changes.
 
+  The slow segment was run again with 50 ns steps, and the reading at the edge proved to be the
+  decision's kick, not the trip. Until 0.5 us before the edge, inp less inm stayed within 1 uV of the
+  ramp's own value. Within the next microsecond the monitor-mode decision at ff_hot threw inm by
+  2.7 mV (trapezoidal rule) or 4.6 mV (gear), and inm settled within about 10 us. Read at the edge, the shift at ff_hot was
+  0.852 mV with the trapezoidal rule, 0.373 mV with gear and 0.005 mV with gear at the deck's 5 us
+  steps. Read 5 us before the edge, it was 0.014 mV at ff_hot and -0.031 mV at tt with either
+  method (single runs, extracted). The slow segment now reads the inputs 5 us before each edge, as
+  the trip bench does, and the 2.5 uV of ramp in that time cancels in the offset and in the shift.
+
+  With the new reads, ``comparator_dc`` gives a shift of -0.028, -0.049 and -0.003 mV at tt, ss_cold
+  and ff_hot (single runs), and with 8 samples at tt an offset of 3.90 mV and a shift of -0.299 mV
+  (3 sigma), all extracted. The shift sits at its -0.3 mV limit, and sample 3 alone moves by
+  -0.217 mV. Samples 1, 3 and 6 run again at 50 ns steps agree with the deck within 3 uV, so the
+  figure is the circuit's and not the integration's.
+
 Bias
 ----
 
