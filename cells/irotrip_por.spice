@@ -2,18 +2,20 @@
 
 * SUPPLY MEMORY
 * The detector runs from memory, which follows VDD down at once through the
-* native diode but comes back only at the mirror's current. After a dip, the
-* detector still sees the bottom of the dip for the tens of microseconds that its
-* nanoamp sink needs to decide, however fast the supply returns. While por_n is
-* low the mirror gate is pulled to VSS, so memory is back at VDD before the release.
+* native diode but comes back only at the mirror's current. After a fast return
+* the detector still sees the bottom of the dip for a few microseconds, but not
+* for long: a decision that came tens of microseconds after the return would
+* clear the part after the comparator had already released RST_N. While por_n
+* is low the mirror gate is pulled to VSS, so memory is back at VDD before the
+* release.
 xfollow memory memory VDD VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, memory about 15 mV above a dip at ss_cold
 xref_sink mirror VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a quarter of the detector sink, same corner spread
 xref mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four times longer than each output
-xsupply0 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ five outputs, 1.8 to 4.5 times the detector sink
-xsupply1 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsupply2 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsupply3 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsupply4 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsupply0 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ five short outputs, about ten times the l=4 refill, so a late decision cannot come
+xsupply1 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsupply2 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsupply3 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsupply4 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkick mirror delay_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the outputs fully on while por_n is low
 xcmemory memory VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF against about 5 fF on sense
 

@@ -12,12 +12,12 @@ vsupply vdd 0 pwl(0 0 100u {vdd} {tdip} {vdd} {tdip + tedge} {dip}
 xdut vdd 0 por_n irotrip_por
 xbuf_por_n por_n 0 0 vdd vdd por_n_l sky130_fd_sc_hd__buf_1
 
-.save v(vdd) v(por_n) v(xdut.memory) v(xdut.sense) v(xdut.delay)
+.save v(vdd) v(por_n) v(xdut.memory) v(xdut.sense) v(xdut.delay) v(xdut.sense_n)
 .control
 tran 0.2u 2m
 set wr_singlescale
 set wr_vecnames
-wrdata por_zone.data v(vdd) v(por_n) v(xdut.memory) v(xdut.sense) v(xdut.delay)
+wrdata por_zone.data v(vdd) v(por_n) v(xdut.memory) v(xdut.sense) v(xdut.delay) v(xdut.sense_n)
 let share = v(por_n) / (v(vdd) + 1u)
 meas tran por_min min share from=1m to=1.9m
 meas tran memory_min min v(xdut.memory) from=1m to=1.9m
@@ -41,5 +41,16 @@ let release_v = vecmax(v(vdd)[0, last] * low * returning)
 echo "edges = $&edges"
 echo "low_us = $&low_us"
 echo "release_v = $&release_v"
+
+* LATE FALL
+* A fall of por_n after the supply is back races the comparator's release of
+* RST_N, so the time from the end of the return edge to the first fall from
+* the dip on is printed, 0 for a fall before it or none at all.
+let back_end = $&bottom + 100u + $&bottom - 1m
+let falling = low * after
+let first_fall = vecmin(moments * falling + 1 * (1 - falling))
+let late_us = 1e6 * max(first_fall - back_end, 0) * (first_fall lt 1)
+echo "late_us = $&late_us"
+
 .endc
 .end
