@@ -101,10 +101,11 @@ xgood_n good stage_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.1
 * sink and the source then carry only their own off-currents.
 * The replica sits in triode with its whole channel on inm, which is vref during the search, so it
 * is kept at the kit's narrowest width. The boost adds inversion charge to the pair's gates, and the
-* smaller replica gives that back, so the reference sees the same load as before. It lets good go
-* once the tail carries about three quarters of its current, at 1.2 to 1.38 V.
+* smaller replica gives that back, so the reference sees the same load as before. Its length of
+* 0.4 um also gives back the drawing's wiring on inm. It lets good go at 1.07 to 1.30 V, about 0.1 V
+* lower than at 0.8 um.
 xsense_src stail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xsense_rep alive inm stail stail sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsense_rep alive inm stail stail sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsense_bias vbn_local vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
 xsense_dio_a vbn_local vbn_local VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsense_dio_b vbn_local vbn_local VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

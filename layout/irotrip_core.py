@@ -292,12 +292,17 @@ class Rows:
                         pins.append((gate_channel, net, island.contact_x(first, last), number, island.width + 0.27, "gate"))
         return pins
 
-    def draw(self, ports, order=(), lane_at=None, keep_clear=None):
-        """keep_clear: net to an x range in which no other net's lane may run."""
+    def draw(self, ports, order=(), lane_at=None, keep_clear=None, straight=()):
+        """keep_clear: net to an x range in which no other net's lane may run.
+        straight: nets of one channel whose risers all share one x, joined on met1 without a bus or via."""
         canvas = self.canvas
         lane_at = lane_at or {}
         keep_clear = keep_clear or {}
         pins = self._pins()
+        for net in straight:
+            found = {(channel, x) for channel, other, x, *_rest in pins if other == net}
+            if len(found) != 1:
+                raise SystemExit(f"{net} cannot be drawn as one straight riser")
         channels = len(self.rows) + 1
 
         # Lanes for nets in more than one channel, in the order given, each as near its own pins as it can be
@@ -404,6 +409,10 @@ class Rows:
         # Buses, lanes and ports
         for (channel, net), (left, right) in spans.items():
             y = track_y[(channel, net)]
+            if net in straight:
+                x = (left + right) / 2
+                canvas.box("met1", x - RISER / 2, y - 0.2, x + RISER / 2, y + 0.2)
+                continue
             canvas.box("met2", left, y - BUS_WIDTH / 2, right, y + BUS_WIDTH / 2)
 
             # One via for risers of one net closer than a via pitch, with their pads joined
@@ -434,6 +443,10 @@ class Rows:
                 ys = [track_y[(channel, net)] for channel in reach[net]]
                 middle = (min(ys) + max(ys)) / 2
                 canvas.label("met3", net, x, middle, (x - 0.2, middle - 0.3, x + 0.2, middle + 0.3))
+            elif net in straight:
+                (channel, xs), = reach[net].items()
+                x, y = xs[0], track_y[(channel, net)]
+                canvas.label("met1", net, x, y, (x - RISER / 2, y - 0.15, x + RISER / 2, y + 0.15))
             else:
                 (channel, xs), = reach[net].items()
                 left, right = spans[(channel, net)]
@@ -697,7 +710,7 @@ def schematic_devices(path):
 # finger at each end whose gate, source and drain are all dio. Every device on out1 is lined up over that
 # strip: the cascode in the tail row, and the clamp, the hysteresis switch and its dummy in the row between.
 # The input pair is A B B A, one finger a letter, between two dummy islands on the tail, and the bias sense's
-# replica sits straight above the inm contact, so inm is one short riser.
+# replica sits straight above the inm contact, so inm is one met1 riser across the channel, with no bus or via.
 COMPARATOR_PORTS = ["VDD", "VSS", "vbp", "inp", "inm", "cal_mode", "hyst_en", "hyst_force", "good"]
 
 
@@ -783,8 +796,12 @@ def draw_comparator(layout, schematic):
     if len(placed) - 4 != len(names):
         raise SystemExit(f"{len(names)} devices besides the pair and the mirror, {len(placed) - 4} islands drawn")
     inm_span = (pair_x + SD + pair_island.pitch - 2.5, pair_x + SD + 2 * pair_island.pitch + pair_island.length + 2.5)
-    drawn_rows = rows.draw(COMPARATOR_PORTS, order=[out, "stage", gate_b, drain_b, dio, tail], lane_at={out: out_x},
-                           keep_clear={gate_b: inm_span, out: (out_x - 2.5, out_x + 3.5)})
+    # The local bias climbs beside the tail lane. At its shortest, over the pair's outer p finger, its lane put
+    # 0.24 fF on inm.
+    local_bias = by_name["xsense_bias"]["d"]
+    drawn_rows = rows.draw(COMPARATOR_PORTS, order=[out, "stage", gate_b, drain_b, dio, tail],
+                           lane_at={out: out_x, local_bias: snap(pair_x - 3.0)},
+                           keep_clear={gate_b: inm_span, out: (out_x - 2.5, out_x + 3.5)}, straight=[gate_b])
 
     # The tail well reaches up under the channel above it, so the inputs' wiring there couples to the tail,
     # which follows them, and not to the substrate.
