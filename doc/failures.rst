@@ -469,11 +469,77 @@ Comparator offset beyond 5 mV on the extracted comparator, three sizings
   drawing stays as it was.
 
 Comparator load on inm at 80.2 fF at ss_cold
-  The schematic comparator loads inm with 77.7 fF at ss_cold and the extracted one with 80.2 fF,
-  against 79.0 fF (comparator_dc, extracted). The difference is the drawing's parasitic capacitance
-  on inm. Three drawings of the pair and the bias-sense replica gave 80.0 to 80.7 fF.
-  What each of them changed, and each one's own figure, were not recorded. The load at tt (81.0 fF
-  against 81.7 fF) is met.
+  The schematic comparator loads inm with 77.7 fF at ss_cold and the extracted one with 80.19 fF,
+  against 79.0 fF (comparator_dc, extracted). Three earlier drawings of the pair and the bias-sense
+  replica gave 80.0 to 80.7 fF, and what each of them changed was not recorded.
+
+  Magic puts 3.24 fF of wiring on inm. The tail follows inm with a gain of about 0.5 in the AC
+  analysis, so only 2.42 fF of it reaches the figure. Each coupling was taken out of the extracted
+  netlist in turn and the ss_cold AC analysis of comparator_dc rerun:
+
+  ===========  ==============  ===============
+  Neighbour    Extracted (fF)  In figure (fF)
+  ===========  ==============  ===============
+  substrate    0.76            0.76
+  tail         1.60            0.77
+  vbn_local    0.24            0.25
+  stail        0.22            0.22
+  inp          0.15            0.14
+  vbp          0.13            0.14
+  drain_m      0.07            0.07
+  others       0.09            0.07
+  ===========  ==============  ===============
+
+  By shape, the pair's gate poly outside the channel (end caps, bar and contact) carries 1.34 fF to
+  the tail well and 0.45 fF to the substrate, partly from the VSS bus that runs over the bars. The
+  vbn_local lane over the pair's outer p finger adds 0.24 fF. The riser across the channel from the
+  pair to the replica, with its met2 stub and via, crosses the VSS, inp, tail and vbp buses and
+  carries 0.24 fF to the substrate, 0.25 fF to the tail, 0.08 fF to inp and 0.11 fF to vbp. The
+  replica's poly adds 0.21 fF to its own well (stail) and 0.08 fF to the substrate. Each figure was
+  read from Magic's extraction of a copy of the layout with the riser cut.
+
+  The replica itself is in triode with its whole channel on inm, and each 0.1 um of its length adds
+  0.27 fF at ss_cold (comparator_dc AC analysis, extracted).
+
+  Two changes were run, each with comparator_dc and comparator_tran at tt, ss_cold and ff_hot, no
+  mismatch, extracted:
+
+  - The vbn_local lane moved beside the tail lane, and inm drawn as one met1 riser between the two
+    gates with its port on met1, without the met2 stub and via. The wiring on inm fell to 2.99 fF and
+    the load to 80.72, 79.92 and 81.94 fF at tt, ss_cold and ff_hot. The delay at ss_cold went from
+    9.90 to 9.98 us and the resolution stayed at 14.7 us.
+  - The same drawing with the replica shortened from 0.8 to 0.4 um. The wiring on inm is 2.90 fF and
+    the load 79.47, 78.77 and 80.65 fF, so all three load rows are met.
+
+  Other drawings were judged from the ss_cold AC analysis alone and dropped. Keeping every lane off
+  the whole pair gave 79.90 fF but moved the dio, VSS and alive lanes and added 1.0 fF to dio and
+  0.24 fF to out1. Moving the VSS lane off the right dummy let the alive lane take its place
+  (79.92 fF). An n-well step under the riser toward the replica gave 0.01 fF. With the VSS bus cut
+  over the pair in a copy of the layout, the substrate share fell by 0.23 fF and inp, the next bus
+  down, gained 0.12 fF. The drawing alone can take about 0.4 fF of the 1.2 fF, because the largest
+  part is the pair's own poly.
+
+  The shorter replica is stronger, so it releases good at a lower supply. comparator_bias now gives
+  1.21, 1.30 and 1.07 V at tt, ss_cold and ff_hot, against 1.30, 1.39 and 1.18 V before. good stays
+  below 2.1e-8 of VDD at 0.95 V and with the bias off. The rest of the comparator's rows with the
+  kept change (extracted):
+
+  ======================================  ======================  ======================
+  Run                                     Before                  After
+  ======================================  ======================  ======================
+  comparator_dc, tt, 8 samples: offset    -3.35 to 3.90 mV        -4.08 to 3.20 mV
+  comparator_dc, tt, 8 samples: shift     -0.299 to 0.189 mV      -0.199 to 0.131 mV
+  comparator_crossing: kick on inm        0.15, 0.54, 0.16 mV     0.12, 0.13, 0.30 mV
+  comparator_crossing: kick on inp        0.045, 0.038, 0.049 mV  0.045, 0.040, 0.043 mV
+  comparator_crossing_source, ss_cold     one edge each           one edge each
+  ramp, 10 us and 1 ms                    not run                 every row met
+  ======================================  ======================  ======================
+
+  The kicks are at tt, ss_cold and ff_hot. The crossing benches gave one edge of good and of RST_N
+  each way at every corner and in the 8 ss_cold samples. The new extraction numbers its devices in
+  another order, so the 8 samples are new draws, and the offset figures moved with them. The ramp
+  bench ran the whole monitor at the three corners. ``signoff run signoff/irotrip_comparator.toml``
+  ends SIGNOFF PASS with the area unchanged at 4381 um2.
 
 Verilog-A model
 ---------------
