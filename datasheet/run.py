@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure import delay, glitch, noise, startup, supply_current  # noqa: E402
+from measure import brownout, delay, glitch, noise, startup, supply_current  # noqa: E402
 from measure.waves import MeasureError, read  # noqa: E402
 CONFIG = "datasheet/datasheet.toml"
 MONITOR_CONFIG = "signoff/irotrip.toml"
@@ -19,7 +19,8 @@ OUT = Path("build/datasheet")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CORNER_TEMPERATURE = {"tt": 27, "ss_cold": 0, "ff_hot": 70}
 NETLIST = "divider and comparator extracted, other cells schematic"
-STAGES = ("trips", "mismatch", "supply", "delay", "glitch", "noise", "ramp", "area")
+KIT_CELL_NETLIST = NETLIST + ", logic as routed kit cells"
+STAGES = ("trips", "mismatch", "supply", "delay", "glitch", "noise", "brownout", "ramp", "area")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan"
 FIGURE = re.compile(rf"(?m)^([a-z][a-z0-9_.]*) = ({NUMBER})\s*$")
 
@@ -75,8 +76,8 @@ def signoff_sim(command, simulate=True):
     return text
 
 
-def collect(rows, out, bench, command, logs=("command.log",), expect=()):
-    """Replaces the rows of earlier runs in out by the figures of this one."""
+def collect(rows, out, bench, command, logs=("command.log",), expect=(), netlist=NETLIST, check=None):
+    """Replaces the rows of earlier runs in out by the figures of this one; check may refuse a run's figures."""
     rows[:] = [row for row in rows if not row["run"].startswith(out.as_posix() + "/")]
     for folder, corner, conditions, sample in run_folders(ROOT / out, bench):
         text = "".join((folder / log).read_text() for log in logs if (folder / log).is_file())
@@ -84,9 +85,14 @@ def collect(rows, out, bench, command, logs=("command.log",), expect=()):
         missing = [name for name in expect if name not in found]
         if missing:
             raise RunError(f"{folder} printed no {', '.join(missing)}")
+        if check:
+            try:
+                check(found)
+            except MeasureError as error:
+                raise RunError(f"{folder}: {error}") from None
         for name, value in found.items():
             rows.append({"run": folder.relative_to(ROOT).as_posix(), "bench": bench, "corner": corner, "conditions": conditions,
-                         "sample": sample, "figure": name, "value": value, "netlist": NETLIST, "command": command})
+                         "sample": sample, "figure": name, "value": value, "netlist": netlist, "command": command})
 
 
 def nominal(rows, bench, corner, name):
@@ -117,7 +123,8 @@ def write_rows(path, rows):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--stages", default=",".join(STAGES), help="some of " + ", ".join(STAGES))
-    parser.add_argument("--mismatch", default="tt:8,ss_cold:4,ff_hot:4", help="CORNER:SAMPLES of the trip runs with mismatch")
+    parser.add_argument("--mismatch", default="tt:8,ss_cold:8,ff_hot:8", help="CORNER:SAMPLES of the trip runs with mismatch")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="some of " + ", ".join(CORNERS) + ", for a shorter check")
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--figures", default="doc/datasheet_figures.csv")
     parser.add_argument("--collect-only", action="store_true", help="read the figures of runs already made, and simulate nothing")
@@ -127,6 +134,10 @@ def main():
     unknown = [stage for stage in stages if stage not in STAGES]
     if unknown:
         sys.exit(f"datasheet: no stage {', '.join(unknown)}")
+    corners = [corner for corner in CORNERS if corner in args.corners.split(",")]
+    if not corners or len(corners) != len(args.corners.split(",")):
+        sys.exit(f"datasheet: --corners takes some of {', '.join(CORNERS)}, not {args.corners}")
+    mismatch = [(corner, int(count)) for corner, count in (item.split(":") for item in args.mismatch.split(","))]
 
     # The figures of runs not repeated this time stay while their folders do, so the stages can run one at a time.
     path = ROOT / args.figures
@@ -144,11 +155,13 @@ def main():
     simulate = not args.collect_only
     if "trips" in stages:
         out = OUT / "trips_nominal"
-        gather(out, "trips", signoff_sim(sim_command(CONFIG, "trips", out, CORNERS, cores=args.cores), simulate), expect=trip_names)
+        gather(out, "trips", signoff_sim(sim_command(CONFIG, "trips", out, corners, cores=args.cores), simulate), expect=trip_names)
     if "mismatch" in stages:
-        for corner, count in (item.split(":") for item in args.mismatch.split(",")):
+        for corner, count in mismatch:
+            if corner not in corners:
+                continue
             out = OUT / f"trips_mismatch_{corner}"
-            command = sim_command(CONFIG, "trips", out, [corner], samples=int(count), cores=args.cores)
+            command = sim_command(CONFIG, "trips", out, [corner], samples=count, cores=args.cores)
             gather(out, "trips", signoff_sim(command, simulate), expect=trip_names)
 
     def held(corner):
@@ -157,22 +170,29 @@ def main():
         return [("held_code", code), ("fall_v", f"{fall:.5f}")]
 
     # Every figure that the plots and the table take must be there, so that a bench that stopped half-way fails here.
-    plans = {"supply": ("supply_current", CORNERS, [f"idd_na_{level:.2f}".replace(".", "v") for level in supply_current.LEVELS]),
-             "delay": ("delay", ("tt", "ss_cold"), [f"delay_us_{overdrive}mv" for overdrive in delay.OVERDRIVES_MV] + ["step_delay_us"]),
-             "glitch": ("glitch", ("tt", "ss_cold"), [f"{kind}_us_{bottom:.2f}".replace(".", "v") for bottom in glitch.BOTTOMS_V
-                                                       for kind in ("shortest", "longest_clear")]),
-             "noise": ("noise", CORNERS, [f"trip_noise_uv_from_{band}" for band in noise.BANDS])}
+    plans = {"supply": ("supply_current", [f"idd_na_{level:.2f}".replace(".", "v") for level in supply_current.LEVELS]),
+             "delay": ("delay", [f"delay_us_{overdrive}mv" for overdrive in delay.OVERDRIVES_MV] + ["step_delay_us"]),
+             "glitch": ("glitch", [f"{kind}_us_{bottom:.2f}".replace(".", "v") for bottom in glitch.BOTTOMS_V
+                                   for kind in ("shortest", "longest_clear")]),
+             "noise": ("noise", [f"trip_noise_uv_from_{band}" for band in noise.BANDS])}
     # Each corner holds its own code, so each is its own signoff sim, and they run side by side on one core each.
-    jobs = [(bench, corner, expect, sim_command(CONFIG, bench, OUT / f"{bench}_{corner}", [corner], at=held(corner), cores=1))
-            for stage, (bench, corners, expect) in plans.items() if stage in stages for corner in corners]
+    jobs = [(bench, OUT / f"{bench}_{corner}", sim_command(CONFIG, bench, OUT / f"{bench}_{corner}", [corner], at=held(corner), cores=1),
+             {"expect": expect})
+            for stage, (bench, expect) in plans.items() if stage in stages for corner in corners]
+    # The power-on zone needs no held code. Its runs take longest, so they join the queue first.
+    if "brownout" in stages:
+        keys = {"logs": ("run.log",), "expect": brownout.expected_figures(), "netlist": KIT_CELL_NETLIST, "check": brownout.outcomes}
+        jobs[:0] = [("brownout_cells", OUT / f"brownout_cells_{corner}",
+                     sim_command(MONITOR_CONFIG, "brownout_cells", OUT / f"brownout_cells_{corner}", [corner], cores=1), keys)
+                    for corner in corners]
     with ThreadPoolExecutor(max_workers=args.cores) as pool:
-        commands = list(pool.map(lambda job: signoff_sim(job[3], simulate), jobs))
-    for (bench, corner, expect, _), command in zip(jobs, commands):
-        gather(OUT / f"{bench}_{corner}", bench, command, expect=expect)
+        commands = list(pool.map(lambda job: signoff_sim(job[2], simulate), jobs))
+    for (bench, out, _, keys), command in zip(jobs, commands):
+        gather(out, bench, command, **keys)
 
     if "ramp" in stages:
         out = OUT / "ramp"
-        command = signoff_sim(sim_command(MONITOR_CONFIG, "ramp", out, CORNERS, cores=args.cores), simulate)
+        command = signoff_sim(sim_command(MONITOR_CONFIG, "ramp", out, corners, cores=args.cores), simulate)
         gather(out, "ramp", command, logs=("post.log",), expect=["bias_settle_us", "reset_peak_ratio", "calibrated"])
         for folder, corner, conditions, sample in run_folders(ROOT / out, "ramp"):
             try:

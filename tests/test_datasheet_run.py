@@ -55,3 +55,24 @@ def test_nominal_takes_the_one_nominal_value():
         run.nominal(rows, "trips", "ss_cold", "kept_code")
     with pytest.raises(run.RunError):
         run.nominal(rows + [dict(rows[0], value=float("nan"), corner="ff_hot")], "trips", "ff_hot", "kept_code")
+
+
+def test_collect_reads_a_deck_log_with_its_netlist_and_refuses_a_garbled_dip(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "ROOT", tmp_path)
+    folder = tmp_path / "out/spec/brownout_cells/ff_hot"
+    folder.mkdir(parents=True)
+    dips = "".join(f"kept_{label} = 1\ncleared_{label} = 0\npor_{label} = 0\nmixed_{label} = 0\n"
+                   for label in ("085", "075", "065", "055", "050", "slow"))
+    (folder / "run.log").write_text("code_before = 1.400000e+01 at= 5.800000e-04\n" + dips + "calibrated_all = 1\n")
+    keys = {"logs": ("run.log",), "expect": run.brownout.expected_figures(), "netlist": run.KIT_CELL_NETLIST,
+            "check": run.brownout.outcomes}
+    rows = []
+    run.collect(rows, Path("out"), "brownout_cells", "signoff sim ...", **keys)
+    assert len(rows) == 25 and {row["netlist"] for row in rows} == {run.KIT_CELL_NETLIST}
+    assert "code_before" not in {row["figure"] for row in rows}
+    (folder / "run.log").write_text(dips.replace("cleared_065 = 0", "cleared_065 = 1") + "calibrated_all = 1\n")
+    with pytest.raises(run.RunError):
+        run.collect(rows, Path("out"), "brownout_cells", "signoff sim ...", **keys)
+    (folder / "run.log").write_text(dips)
+    with pytest.raises(run.RunError):
+        run.collect(rows, Path("out"), "brownout_cells", "signoff sim ...", **keys)
