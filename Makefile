@@ -89,10 +89,15 @@ records: setup all
 	$(PYTHON) records/run.py
 
 # DATASHEET
-# Outside CI: the datasheet's runs write doc/datasheet_figures.csv, then its plots doc/datasheet_*.png and
-# its draft table doc/datasheet_table.md. The runs took 78 core-minutes, two simulations at a time.
+# Outside CI: the datasheet's runs write doc/datasheet_figures.csv, then its plots doc/datasheet_*.png, its
+# draft table doc/datasheet_table.md and the power-on zone table in doc/datasheet.md. The runs are 48
+# simulations of about three core-hours, DATASHEET_CORES of them at a time. A brownout_cells run takes 15
+# minutes or more, and one at ff_hot on a machine with every core busy passed signoff's 30-minute limit, so
+# the whole run wants a free core for each simulation.
+DATASHEET_CORES ?= 2
+
 datasheet: setup all
-	$(PYTHON) datasheet/run.py --cores 2
+	$(PYTHON) datasheet/run.py --cores $(DATASHEET_CORES)
 	$(MAKE) datasheet-plots
 
 datasheet-plots: setup

@@ -1,4 +1,5 @@
-"""Draft electrical table of the datasheet: min, typ and max of each row over the runs in doc/datasheet_figures.csv."""
+"""Draft electrical table of the datasheet, min, typ and max of each row over the runs in doc/datasheet_figures.csv, and the
+power-on zone table, which also goes into doc/datasheet.md."""
 
 import argparse
 import csv
@@ -7,6 +8,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure import brownout  # noqa: E402
+from measure.waves import MeasureError  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
 CORNER_TEMPERATURE = {"tt": 27, "ss_cold": 0, "ff_hot": 70}
 SUPPLY_NAME = {"tt": "idd_na_1v80", "ss_cold": "idd_na_1v70", "ff_hot": "idd_na_1v95"}
 LEVEL_NAMES = [f"idd_na_{level:.2f}".replace(".", "v") for level in (1.95 - 0.05 * step for step in range(16))]
@@ -113,20 +119,65 @@ def table_rows(rows):
     return lines
 
 
-def markdown(lines):
+# POWER-ON ZONE
+def power_on_zone(rows):
+    """The corners that brownout_cells ran at, each dip's outcome there, and the runs with their netlist."""
+    found = [row for row in rows if row["bench"] == "brownout_cells" and row["sample"] == 0]
+    corners = [corner for corner in CORNERS if any(row["corner"] == corner for row in found)]
+    if not corners:
+        raise TableError("no run of brownout_cells")
+    outcomes = {}
+    for corner in corners:
+        entries = [row for row in found if row["corner"] == corner]
+        values = {row["figure"]: row["value"] for row in entries}
+        if len(values) != len(entries):
+            raise TableError(f"brownout_cells has more than one run at {corner}")
+        try:
+            outcomes[corner] = brownout.outcomes(values)
+        except MeasureError as error:
+            raise TableError(f"brownout_cells at {corner}: {error}") from None
+    lines = [(f"{bottom:.2f}", f"{edge}", *(outcomes[corner][label] for corner in corners)) for label, bottom, edge in brownout.DIPS]
+    runs = sorted({(row["run"].split("/spec/")[0], row["netlist"]) for row in found})
+    return corners, lines, runs
+
+
+def power_on_markdown(corners, lines, runs):
+    text = ["| Dip bottom (V) | Edges (us) | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    text += ["| " + " | ".join(line) + " |" for line in lines]
+    text += ["", "Runs: " + "; ".join(f"{run} ({netlist})" for run, netlist in runs) + "."]
+    return "\n".join(text) + "\n"
+
+
+def fill(text, name, block):
+    """text with the lines between the BEGIN and END markers of name replaced by block; each marker must be there once."""
+    begin, end = f"<!-- BEGIN {name}, written by datasheet/table.py -->", f"<!-- END {name} -->"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise TableError(f"no single {name} block between its markers")
+    head, rest = text.split(begin)
+    tail = rest.split(end)[1]
+    return f"{head}{begin}\n{block.strip()}\n{end}{tail}"
+
+
+def markdown(lines, power_on):
     text = ["<!-- Written by datasheet/table.py from doc/datasheet_figures.csv. -->", "",
             "| Parameter | Conditions | Min | Typ | Max | Unit | Where | Runs |", "|---|---|---|---|---|---|---|---|"]
     text += ["| " + " | ".join(line) + " |" for line in lines]
-    return "\n".join(text) + "\n"
+    return "\n".join(text) + "\n\n" + power_on
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--figures", default=str(ROOT / "doc/datasheet_figures.csv"))
     parser.add_argument("--out", default=str(ROOT / "doc/datasheet_table.md"))
+    parser.add_argument("--datasheet", default=str(ROOT / "doc/datasheet.md"), help="the power-on zone table is filled in here")
     args = parser.parse_args()
-    Path(args.out).write_text(markdown(table_rows(load(args.figures))))
-    print(f"wrote {args.out}")
+    rows = load(args.figures)
+    power_on = power_on_markdown(*power_on_zone(rows))
+    datasheet = Path(args.datasheet)
+    filled = fill(datasheet.read_text(), "power-on zone", power_on)
+    Path(args.out).write_text(markdown(table_rows(rows), power_on))
+    datasheet.write_text(filled)
+    print(f"wrote {args.out} and the power-on zone table of {args.datasheet}")
 
 
 if __name__ == "__main__":

@@ -38,3 +38,47 @@ def test_where_names_corner_temperature_sample_and_ramp():
     assert table.where(row("ff_hot", 1.6, sample=4, figure="fall_v_70c")) == "ff_hot 70 C sample 4"
     assert table.where(row("ss_cold", 1.6, figure="hysteresis_mv_0c")) == "ss_cold 0 C"
     assert table.where(row("tt", 0.4, bench="ramp", conditions="tramp_1e-05", figure="released_ms")) == "tt 10 us ramp"
+
+
+def brownout_rows(corner, por_at_050):
+    rows = []
+    for label in ("085", "075", "065", "055", "050", "slow"):
+        kept = label in ("085", "075")
+        por = label == "slow" or (label == "050" and por_at_050)
+        for kind, value in (("kept", kept), ("cleared", not kept), ("por", por), ("mixed", 0)):
+            rows.append(dict(row(corner, float(value), bench="brownout_cells", figure=f"{kind}_{label}"), netlist="extracted, routed kit cells",
+                             run=f"build/datasheet/brownout_cells_{corner}/spec/brownout_cells/{corner}"))
+    return rows
+
+
+def test_power_on_zone_tells_each_corner_and_the_cause_of_each_clear():
+    rows = brownout_rows("ff_hot", True) + brownout_rows("tt", False)
+    for order in (rows, rows[::-1]):
+        corners, lines, runs = table.power_on_zone(order)
+        assert corners == ["tt", "ff_hot"]
+        assert lines[0] == ("0.85", "20", "kept", "kept")
+        assert lines[4] == ("0.50", "20", "cleared by the held-state check", "cleared by por_n")
+        assert lines[5] == ("0.50", "200", "cleared by por_n", "cleared by por_n")
+        assert runs == [("build/datasheet/brownout_cells_ff_hot", "extracted, routed kit cells"),
+                        ("build/datasheet/brownout_cells_tt", "extracted, routed kit cells")]
+    markdown = table.power_on_markdown(corners, lines, runs)
+    assert "| Dip bottom (V) | Edges (us) | tt | ff_hot |\n|---|---|---|---|\n" in markdown
+
+
+def test_power_on_zone_refuses_no_run_a_second_run_or_a_garbled_dip():
+    with pytest.raises(table.TableError):
+        table.power_on_zone([row("tt", 1.62)])
+    with pytest.raises(table.TableError):
+        table.power_on_zone(brownout_rows("tt", False) + brownout_rows("tt", True))
+    garbled = [dict(entry, value=1.0) if entry["figure"] == "mixed_065" else entry for entry in brownout_rows("tt", False)]
+    with pytest.raises(table.TableError):
+        table.power_on_zone(garbled)
+
+
+def test_fill_replaces_only_the_marked_block():
+    begin, end = "<!-- BEGIN power-on zone, written by datasheet/table.py -->", "<!-- END power-on zone -->"
+    text = f"# Datasheet\n\n{begin}\nold table\n{end}\n\nmore\n"
+    assert table.fill(text, "power-on zone", "| new |\n") == f"# Datasheet\n\n{begin}\n| new |\n{end}\n\nmore\n"
+    for broken in (text.replace(begin, ""), text.replace(end, ""), text + end, f"{end}\n{begin}\n"):
+        with pytest.raises(table.TableError):
+            table.fill(broken, "power-on zone", "| new |\n")

@@ -127,8 +127,9 @@ against the comparator's resolution at ss_cold; three sizings are in the design 
 
 The plot is written by `make sim` from the monitor bench at tt, with the divider and the comparator
 extracted. The datasheet (doc/datasheet.md) gives the electrical table over the corners with its runs
-and plots, the Verilog-A model is described in doc/model.rst, the long records on the model in
-doc/records.rst and the flow in doc/flow.rst.
+and plots, and what each dip into the power-on zone leaves at each corner. The Verilog-A model is
+described in doc/model.rst, the long records on the model in doc/records.rst and the flow in
+doc/flow.rst.
 
 `signoff run --release` was run on each configuration after that CI run, in the same clone, on
 2026-12-22. The divider and the comparator ended in SIGNOFF PASS. The whole monitor ended in

@@ -42,7 +42,8 @@ d_cosim unless a row says otherwise.
 4. The comparator returns to the divider with the kept code. CAL_DONE rises once the supply is above
    the rising trip, and RST_N is released with it if EN is high.
 5. From then on RST_N follows the supply and EN without a clock. A brown-out that stays above the
-   power-on clear keeps the code and CAL_DONE.
+   power-on clear keeps the code and CAL_DONE. Deeper dips are covered under "Brown-out into the
+   power-on zone" below.
 
 The chip must hold EN low after a new power-on (CAL_DONE low) until VCAL has settled. From EN to
 CAL_DONE the search takes 40 clock cycles at every corner and at 80, 100 and 120 kHz, that is 500, 400
@@ -95,6 +96,11 @@ Runs:
 - R1: `make records` on 2026-12-22 (doc/records.rst), the falling trip with each code held on the
   transistors and on the model.
 
+The datasheet target covers more than D1 to D7 did. It runs the delay and glitch benches at all three
+corners, 8 mismatch samples of the trips at each corner, and brownout_cells at each corner for the
+power-on zone table below. The rows and plots above stay those of D1 to D7 until the target is run
+again.
+
 The supply-current sweep (D2) holds the code with a stand-in for the logic whose outputs follow VDD,
 so it leaves out the kit-cell logic's own leakage. Against the routed kit-cell logic that costs 2.1 nA
 at tt and 9.4 nA at ff (83.2 and 407.7 nA in C1 against 81.1 and 398.3 nA). Below 1.35 V at ss the current
@@ -109,6 +115,39 @@ is not monotonic (44 to 51 nA).
 ![Reset delay against overdrive](datasheet_reset_delay.png)
 
 ![Shortest glitch that asserts reset against its depth](datasheet_glitch.png)
+
+## Brown-out into the power-on zone
+
+A dip that stays above the power-on clear's level keeps the held code and CAL_DONE. Below it, por_n
+falls and clears both, and the part calibrates again as at a new power-on. Close to that level the
+kit flops of the logic can lose their state while por_n stays high. To catch this, the logic stores
+the held code and CAL_DONE twice, the second copy inverted, and reports CAL_DONE only while every pair
+disagrees. The TRIM pins follow CAL_DONE, so an upset reads as an uncalibrated part (code 0, RST_N
+low) and never as a wrong code. We call this clear the held-state check.
+
+The brownout_cells bench runs the whole monitor with the logic as the stock flow's routed kit-cell
+netlist at transistor level, because the flops in Icarus never lose state. After power-up and the
+search at the corner's own supply, the supply takes six dips 1 ms apart, each held 100 us at its
+bottom. The chip side runs the clock and offers VCAL only while CAL_DONE is low, and holds EN high,
+so a part that was cleared calibrates again before the next dip. Each dip is read 150 us after the
+supply is back:
+
+| Outcome | Code, CAL_DONE and RST_N 150 us after the dip | por_n during the dip |
+|---|---|---|
+| kept | code as before, CAL_DONE high, RST_N released | high |
+| kept, por_n fell | code as before, CAL_DONE high, RST_N released | fell |
+| cleared by por_n | code 0, CAL_DONE low, RST_N low since the return | fell |
+| cleared by the held-state check | code 0, CAL_DONE low, RST_N low since the return | high |
+| mixed | anything else | either |
+| not calibrated before the dip | not judged, CAL_DONE was low before the dip | either |
+
+The whole-monitor sign-off (signoff/irotrip.toml) allows no mixed dip at any corner. The table below
+is written by datasheet/table.py from the brownout_cells runs of `make datasheet`, one run at each
+corner, and names them.
+
+<!-- BEGIN power-on zone, written by datasheet/table.py -->
+No run of brownout_cells is recorded in doc/datasheet_figures.csv.
+<!-- END power-on zone -->
 
 ## Trip noise
 
