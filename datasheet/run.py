@@ -120,6 +120,15 @@ def write_rows(path, rows):
             writer.writerow({**row, "value": f"{row['value']:.6g}"})
 
 
+def chosen_corners(text):
+    """The corners named in a comma-separated list, in the datasheet's order; an unknown or repeated name fails."""
+    names = text.split(",")
+    corners = [corner for corner in CORNERS if corner in names]
+    if not corners or len(corners) != len(names):
+        raise RunError(f"--corners takes some of {', '.join(CORNERS)}, not {text}")
+    return corners
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--stages", default=",".join(STAGES), help="some of " + ", ".join(STAGES))
@@ -134,9 +143,7 @@ def main():
     unknown = [stage for stage in stages if stage not in STAGES]
     if unknown:
         sys.exit(f"datasheet: no stage {', '.join(unknown)}")
-    corners = [corner for corner in CORNERS if corner in args.corners.split(",")]
-    if not corners or len(corners) != len(args.corners.split(",")):
-        sys.exit(f"datasheet: --corners takes some of {', '.join(CORNERS)}, not {args.corners}")
+    corners = chosen_corners(args.corners)
     mismatch = [(corner, int(count)) for corner, count in (item.split(":") for item in args.mismatch.split(","))]
 
     # The figures of runs not repeated this time stay while their folders do, so the stages can run one at a time.

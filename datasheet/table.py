@@ -1,4 +1,4 @@
-"""Draft electrical table of the datasheet, min, typ and max of each row over the runs in doc/datasheet_figures.csv, and the
+"""Draft electrical table of the datasheet (min, typ and max of each row over the runs in doc/datasheet_figures.csv) and the
 power-on zone table, which also goes into doc/datasheet.md."""
 
 import argparse

@@ -76,3 +76,11 @@ def test_collect_reads_a_deck_log_with_its_netlist_and_refuses_a_garbled_dip(tmp
     (folder / "run.log").write_text(dips)
     with pytest.raises(run.RunError):
         run.collect(rows, Path("out"), "brownout_cells", "signoff sim ...", **keys)
+
+
+def test_chosen_corners_keep_the_datasheet_order_and_refuse_unknown_or_repeated_names():
+    assert run.chosen_corners("ff_hot,tt") == ["tt", "ff_hot"]
+    assert run.chosen_corners("ss_cold") == ["ss_cold"]
+    for text in ("", "fs_warm", "tt,tt", "tt,ss"):
+        with pytest.raises(run.RunError):
+            run.chosen_corners(text)

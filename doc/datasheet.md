@@ -122,8 +122,8 @@ A dip that stays above the power-on clear's level keeps the held code and CAL_DO
 falls and clears both, and the part calibrates again as at a new power-on. Close to that level the
 kit flops of the logic can lose their state while por_n stays high. To catch this, the logic stores
 the held code and CAL_DONE twice, the second copy inverted, and reports CAL_DONE only while every pair
-disagrees. The TRIM pins follow CAL_DONE, so an upset reads as an uncalibrated part (code 0, RST_N
-low) and never as a wrong code. We call this clear the held-state check.
+disagrees. The TRIM pins follow CAL_DONE, so an upset reads as an uncalibrated part with RST_N low
+and never as a wrong code. We call this clear the held-state check.
 
 The brownout_cells bench runs the whole monitor with the logic as the stock flow's routed kit-cell
 netlist at transistor level, because the flops in Icarus never lose state. After power-up and the
