@@ -87,10 +87,9 @@ records: setup all
 
 # DATASHEET
 # Outside CI: the datasheet's runs write doc/datasheet_figures.csv, then its plots doc/datasheet_*.png, its
-# draft table doc/datasheet_table.md and the power-on zone table in doc/datasheet.md. The runs are 48
-# simulations of about three core-hours, DATASHEET_CORES of them at a time. A brownout_cells run takes 15
-# minutes or more and holds about 2 GB. One at ff_hot on a machine with every core busy passed signoff's
-# 30-minute limit, so the whole run wants a free core and its memory for each simulation.
+# draft table doc/datasheet_table.md and the power-on zone table in doc/datasheet.md. DATASHEET_CORES
+# simulations run at a time. A brownout_cells run holds about 2 GB, so the whole run wants a free core and
+# that memory for each simulation.
 DATASHEET_CORES ?= 2
 
 datasheet: setup all

@@ -58,10 +58,12 @@ if calibrated gt 0.5
   let mixed = 1 - kept - cleared
   echo "kept = $&kept"
   echo "cleared = $&cleared"
+  echo "por_fell = $&por_cleared"
   echo "mixed = $&mixed"
 else
   echo "kept = nan"
   echo "cleared = nan"
+  echo "por_fell = nan"
   echo "mixed = nan"
 end
 .endc

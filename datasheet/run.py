@@ -188,7 +188,7 @@ def main():
             for stage, (bench, expect) in plans.items() if stage in stages for corner in corners]
     # The power-on zone needs no held code. Its runs take longest, so they join the queue first.
     if "brownout" in stages:
-        keys = {"logs": ("run.log",), "expect": brownout.expected_figures(), "netlist": KIT_CELL_NETLIST, "check": brownout.outcomes}
+        keys = {"logs": ("run.log",), "expect": brownout.expected_figures(), "netlist": KIT_CELL_NETLIST, "check": brownout.outcome}
         jobs[:0] = [("brownout_cells", OUT / f"brownout_cells_{corner}",
                      sim_command(MONITOR_CONFIG, "brownout_cells", OUT / f"brownout_cells_{corner}", [corner], cores=1), keys)
                     for corner in corners]

@@ -128,15 +128,20 @@ def power_on_zone(rows):
         raise TableError("no run of brownout_cells")
     outcomes = {}
     for corner in corners:
-        entries = [row for row in found if row["corner"] == corner]
-        values = {row["figure"]: row["value"] for row in entries}
-        if len(values) != len(entries):
-            raise TableError(f"brownout_cells has more than one run at {corner}")
-        try:
-            outcomes[corner] = brownout.outcomes(values)
-        except MeasureError as error:
-            raise TableError(f"brownout_cells at {corner}: {error}") from None
-    lines = [(f"{bottom:.2f}", f"{edge}", *(outcomes[corner][label] for corner in corners)) for label, bottom, edge in brownout.DIPS]
+        for conditions in sorted({row["conditions"] for row in found if row["corner"] == corner}):
+            entries = [row for row in found if row["corner"] == corner and row["conditions"] == conditions]
+            values = {row["figure"]: row["value"] for row in entries}
+            try:
+                dip = brownout.dip_of(conditions)
+                if len(values) != len(entries):
+                    raise MeasureError("more than one run")
+                outcomes[corner, dip] = brownout.outcome(values)
+            except MeasureError as error:
+                raise TableError(f"brownout_cells at {corner} {conditions}: {error}") from None
+    missing = [f"{corner} {bottom:.2f} V {edge} us" for corner in corners for bottom, edge in brownout.DIPS if (corner, (bottom, edge)) not in outcomes]
+    if missing:
+        raise TableError(f"brownout_cells has no run at {', '.join(missing)}")
+    lines = [(f"{bottom:.2f}", f"{edge}", *(outcomes[corner, (bottom, edge)] for corner in corners)) for bottom, edge in brownout.DIPS]
     runs = sorted({(row["run"].split("/spec/")[0], row["netlist"]) for row in found})
     return corners, lines, runs
 

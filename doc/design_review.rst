@@ -304,3 +304,36 @@ architecture: a preset cell beside the divider, and one more cycle in the search
        takes 40 cycles, the most that the specification allows.
      - ``search_cycles_mismatch``, ``function_mismatch`` and ``reset_edges_*_mismatch``, 8 samples at
        ss_cold and 120 kHz; ``search_cycles_clock``; ``logic_cells_cycles``; the logic testbench.
+
+Through the power-on zone
+-------------------------
+
+Runs of the landed circuit with the routed kit-cell logic at transistor level found that a supply dip
+could leave a mix of kept and cleared state. The fix adds a check to the held state and changes the
+power-on clear.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - After calibration, with VCAL removed and the clock stopped, dips with 20 us edges held 100 us
+       to 0.50 to 0.65 V at tt left por_n high, and kit flops flipped while the supply came back
+       (brownout_cells at tt, dip to 0.55 V: CAL_DONE low and code 2 where the search had kept 14).
+       With 200 us edges por_n was released on the slow return while the flops could still flip.
+     - high
+     - The held code and done flag are stored with inverted copies, and CAL_DONE is reported only
+       while every pair holds opposite values. Once CAL_DONE is high the search's flops no longer
+       reach the reference, the mux or the hysteresis, and the TRIM pins follow CAL_DONE. The power-on
+       clear runs its detector from a memory node that keeps the bottom of a dip for a few
+       microseconds after the return, clears every dip to 0.72 V or lower at tt and ff_hot before the
+       supply is back, decides at most 14 us after a return (por_zone at ss_cold, schematic), and releases
+       only above 0.95 V.
+     - ``brownout_cells_*`` at every corner (dips to 0.50, 0.55, 0.65, 0.75 and 0.85 V with 20 us
+       edges and to 0.50 V with 200 us edges); ``por_zone_*``; the logic testbench's held-upset and
+       search-upset cases.

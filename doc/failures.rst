@@ -274,8 +274,37 @@ Dips to 0.5 to 0.75 V kept por_n high, and the kit-cell flops flipped on the ret
   The levels are 0.81 to 0.82 V falling and 0.85 to 0.86 V rising, the cell draws 1.96 nA at ff_hot,
   and por_n rises at most 3 us after a 10 us power-up reaches the corner supply.
 
+Power-on clear decided 36 to 67 us after the return at ss_cold
+  With that cell, brownout_cells at ss_cold (routed kit-cell logic, divider and comparator extracted)
+  gave a mix for dips to 0.50, 0.55 and 0.65 V: RST_N rose about 65 us after the supply was back and
+  fell again 2 us later, when por_n cleared the part. The detector's sink carries about 0.03 nA at
+  ss_cold, so sense was still above its threshold when the supply returned, and the slow refill of
+  memory let the detector finish its decision long after the return. The refill devices are now
+  l=0.5 um instead of 4 um. At ss_cold por_n then falls at most 14 us after a return edge of 20 us,
+  and dips to 0.72 V and above with 1 or 20 us edges are kept, as the kit flops keep their state
+  there (por_zone, schematic). tt and ff_hot still clear every dip to 0.8 V before the supply is back.
+  A detector fast enough to decide within the dip at ss_cold would need about ten times its sink
+  current, which the 3 nA budget at ff_hot does not allow.
+
 Logic and reset stage
 ---------------------
+
+Kit-cell flops flipped on the return from a dip, with por_n high
+  After calibration, with VCAL removed and the clock stopped, a dip to 0.55 V with 20 us edges held
+  100 us left CAL_DONE low and code 2 where the search had kept 14, and a dip to 0.50 V kept
+  everything (brownout_cells at tt, one dip a run, the routed logic at transistor level, divider and
+  comparator extracted). A run that saved the flops' outputs showed kept1, kept2 and the done flop
+  falling and trial1 rising while VDD came back from 0.67 to 0.91 V, with CLK, EN and por_n steady.
+  The kit flops keep their state at the bottom of such a dip but not through a fast return from it,
+  and which flops flip changes from one depth to the next.
+
+  The held code and the done flag are now stored twice, the second copy inverted, and CAL_DONE is
+  reported only while each pair holds opposite values, so a flip reads as an uncalibrated part with
+  RST_N low. Once CAL_DONE is high the search's own flops no longer reach the reference, the mux or
+  the hysteresis, and the TRIM pins follow CAL_DONE through kit AND gates in the top level. The
+  power-on clear was also rebuilt to clear every dip to 0.72 V or lower (see Power-on clear). The
+  logic testbench flips each of the 12 held flops in turn and the search's flops after calibration.
+  A flip of a bit and of its inverted copy together would still pass the check unseen.
 
 Kit-cell search kept a wrong bit at ss_cold
   ngspice lost breakpoints of the periodic pulse clock to round-off (a 5 us delay lost the edges at

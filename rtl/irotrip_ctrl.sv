@@ -67,7 +67,7 @@ module irotrip_ctrl (
   // HELD STATE CHECK
   // The kit flops can lose their state when the supply returns from a dip that
   // leaves por_n high. The held code and flag are stored twice, the second copy
-  // inverted, and CAL_DONE is only reported while every pair disagrees. An upset
+  // inverted, and CAL_DONE is only reported while each pair holds opposite values. An upset
   // then reads as an uncalibrated part with RST_N low, never as a wrong code.
   assign held_valid = (kept_check == ~kept) && (done_check == ~done_flag);
   assign cal_done   = done_flag & held_valid;

@@ -59,21 +59,21 @@ def test_nominal_takes_the_one_nominal_value():
 
 def test_collect_reads_a_deck_log_with_its_netlist_and_refuses_a_garbled_dip(tmp_path, monkeypatch):
     monkeypatch.setattr(run, "ROOT", tmp_path)
-    folder = tmp_path / "out/spec/brownout_cells/ff_hot"
+    folder = tmp_path / "out/spec/brownout_cells/ff_hot_dip_0.5_tedge_0.0002"
     folder.mkdir(parents=True)
-    dips = "".join(f"kept_{label} = 1\ncleared_{label} = 0\npor_{label} = 0\nmixed_{label} = 0\n"
-                   for label in ("085", "075", "065", "055", "050", "slow"))
-    (folder / "run.log").write_text("code_before = 1.400000e+01 at= 5.800000e-04\n" + dips + "calibrated_all = 1\n")
+    figures = "kept = 0\ncleared = 1\npor_fell = 1\nmixed = 0\n"
+    (folder / "run.log").write_text("code_before          =  1.400000e+01 at=  5.800000e-04\n" + figures)
     keys = {"logs": ("run.log",), "expect": run.brownout.expected_figures(), "netlist": run.KIT_CELL_NETLIST,
-            "check": run.brownout.outcomes}
+            "check": run.brownout.outcome}
     rows = []
     run.collect(rows, Path("out"), "brownout_cells", "signoff sim ...", **keys)
-    assert len(rows) == 25 and {row["netlist"] for row in rows} == {run.KIT_CELL_NETLIST}
+    assert len(rows) == 4 and {row["netlist"] for row in rows} == {run.KIT_CELL_NETLIST}
+    assert {row["conditions"] for row in rows} == {"dip_0.5_tedge_0.0002"}
     assert "code_before" not in {row["figure"] for row in rows}
-    (folder / "run.log").write_text(dips.replace("cleared_065 = 0", "cleared_065 = 1") + "calibrated_all = 1\n")
+    (folder / "run.log").write_text(figures.replace("kept = 0", "kept = 1"))
     with pytest.raises(run.RunError):
         run.collect(rows, Path("out"), "brownout_cells", "signoff sim ...", **keys)
-    (folder / "run.log").write_text(dips)
+    (folder / "run.log").write_text(figures.replace("mixed = 0\n", ""))
     with pytest.raises(run.RunError):
         run.collect(rows, Path("out"), "brownout_cells", "signoff sim ...", **keys)
 

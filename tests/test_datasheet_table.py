@@ -40,14 +40,19 @@ def test_where_names_corner_temperature_sample_and_ramp():
     assert table.where(row("tt", 0.4, bench="ramp", conditions="tramp_1e-05", figure="released_ms")) == "tt 10 us ramp"
 
 
+CONDITIONS = {(0.85, 20): "dip_0.85", (0.75, 20): "dip_0.75", (0.65, 20): "dip_0.65", (0.55, 20): "dip_0.55", (0.50, 20): "dip_0.5",
+              (0.50, 200): "dip_0.5_tedge_0.0002"}
+
+
 def brownout_rows(corner, por_at_050):
     rows = []
-    for label in ("085", "075", "065", "055", "050", "slow"):
-        kept = label in ("085", "075")
-        por = label == "slow" or (label == "050" and por_at_050)
-        for kind, value in (("kept", kept), ("cleared", not kept), ("por", por), ("mixed", 0)):
-            rows.append(dict(row(corner, float(value), bench="brownout_cells", figure=f"{kind}_{label}"), netlist="extracted, routed kit cells",
-                             run=f"build/datasheet/brownout_cells_{corner}/spec/brownout_cells/{corner}"))
+    for (bottom, edge), conditions in CONDITIONS.items():
+        kept = bottom > 0.7
+        por = edge == 200 or (bottom == 0.50 and por_at_050)
+        for kind, value in (("kept", kept), ("cleared", not kept), ("por_fell", por), ("mixed", 0)):
+            rows.append(dict(row(corner, float(value), bench="brownout_cells", figure=kind), conditions=conditions,
+                             netlist="extracted, routed kit cells",
+                             run=f"build/datasheet/brownout_cells_{corner}/spec/brownout_cells/{corner}_{conditions}"))
     return rows
 
 
@@ -65,12 +70,15 @@ def test_power_on_zone_tells_each_corner_and_the_cause_of_each_clear():
     assert "| Dip bottom (V) | Edges (us) | tt | ff_hot |\n|---|---|---|---|\n" in markdown
 
 
-def test_power_on_zone_refuses_no_run_a_second_run_or_a_garbled_dip():
+def test_power_on_zone_refuses_no_run_a_second_run_a_missing_dip_or_a_garbled_dip():
     with pytest.raises(table.TableError):
         table.power_on_zone([row("tt", 1.62)])
     with pytest.raises(table.TableError):
         table.power_on_zone(brownout_rows("tt", False) + brownout_rows("tt", True))
-    garbled = [dict(entry, value=1.0) if entry["figure"] == "mixed_065" else entry for entry in brownout_rows("tt", False)]
+    with pytest.raises(table.TableError):
+        table.power_on_zone([entry for entry in brownout_rows("tt", False) if entry["conditions"] != "dip_0.65"])
+    garbled = [dict(entry, value=1.0) if entry["figure"] == "mixed" and entry["conditions"] == "dip_0.65" else entry
+               for entry in brownout_rows("tt", False)]
     with pytest.raises(table.TableError):
         table.power_on_zone(garbled)
 

@@ -51,16 +51,16 @@ until the search starts, which takes out the error that a fast power-up leaves o
 | EN | input | Active high. Low forces RST_N low at once, without a clock, and keeps the held code. While CAL_DONE is low, EN low clears the search and EN high starts a new one |
 | RST_N | output | Active-low reset. Low from VDD = 0.9 V up, and released only after CAL_DONE, with EN high and VDD above the rising trip |
 | CAL_DONE | output | High once the search has finished. Cleared only at power-on |
-| TRIM[4:0] | output | Held trim code. Cleared only at power-on |
+| TRIM[4:0] | output | Held trim code, read as 0 while CAL_DONE is low. Cleared only at power-on |
 
 ## Start-up sequence
 
-1. Below the power-on clear's level (0.62 to 0.68 V falling, 0.71 to 0.79 V rising) por_n is low and clears the held code, CAL_DONE and the search, so RST_N is low. Below the bias's start-up level bias_ok is low and holds the search.
+1. Below the power-on clear's level (0.80 to 0.82 V falling, 0.85 to 0.86 V rising, approached slowly) por_n is low and clears the held code, CAL_DONE and the search, so RST_N is low. por_n is released only once the supply is above 0.95 V. Below the bias's start-up level bias_ok is low and holds the search.
 2. At EN high (two synchroniser cycles) the logic holds code 0 with the mux on the divider and hysteresis off for 4 cycles, and waits until two samples report the supply above the code-0 trip. Until the search starts, the preset holds the divider's nodes.
 3. The mux switches to VCAL with the half-step element on, the preset lets go, and the reference is pre-set to mid code for two cycles, its largest step. Each of the 5 bits then takes 4 cycles, with the comparator captured 3 cycles (25 to 37.5 us over the clock range) after each code change. Bit 3, whose step is the second largest, waits one cycle more.
 4. The kept code k is verified: code k-1 must read high and code min(k+2, 31) must read low. A search that ends at code 0 or 31, or fails this check, is repeated.
 5. The mux returns to the divider with the kept code and the hysteresis forced on. CAL_DONE rises only if the comparator then reports the supply above the rising trip.
-6. From then on RST_N follows the comparator and EN without a clock. A brown-out that stays above the power-on clear's level keeps the code and CAL_DONE, and RST_N is released again once the supply is back above the rising trip.
+6. From then on RST_N follows the comparator and EN without a clock. A brown-out that stays above the power-on clear's level keeps the code and CAL_DONE, and RST_N is released again once the supply is back above the rising trip. A dip into the power-on zone either keeps the whole state or clears it (see below).
 
 From EN to CAL_DONE this takes 40 cycles, the most that the specification allows, at every clock from 80 to 120 kHz.
 

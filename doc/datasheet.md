@@ -121,18 +121,17 @@ is not monotonic (44 to 51 nA).
 A dip that stays above the power-on clear's level keeps the held code and CAL_DONE. Below it, por_n
 falls and clears both, and the part calibrates again as at a new power-on. Close to that level the
 kit flops of the logic can lose their state while por_n stays high. To catch this, the logic stores
-the held code and CAL_DONE twice, the second copy inverted, and reports CAL_DONE only while every pair
-disagrees. The TRIM pins follow CAL_DONE, so an upset reads as an uncalibrated part with RST_N low
+the held code and CAL_DONE twice, the second copy inverted, and reports CAL_DONE only while each pair
+holds opposite values. The TRIM pins follow CAL_DONE, so an upset reads as an uncalibrated part with RST_N low
 and never as a wrong code. We call this clear the held-state check.
 
 The brownout_cells bench runs the whole monitor with the logic as the stock flow's routed kit-cell
-netlist at transistor level, because the flops in Icarus never lose state. After power-up and the
-search at the corner's own supply, the supply takes six dips 1 ms apart, each held 100 us at its
-bottom. The chip side runs the clock and offers VCAL only while CAL_DONE is low, and holds EN high,
-so a part that was cleared calibrates again before the next dip. Each dip is read 150 us after the
-supply is back:
+netlist at transistor level, because the flops in Icarus never lose state. Each run powers up and
+calibrates at the corner's own supply, stops the clock, removes VCAL and takes one dip, held 100 us
+at its bottom. CLK and EN come from kit buffers on the monitored supply, so both sag with the dip.
+The dip is read 300 us after the supply is back:
 
-| Outcome | Code, CAL_DONE and RST_N 150 us after the dip | por_n during the dip |
+| Outcome | Code, CAL_DONE and RST_N 300 us after the dip | por_n during the dip |
 |---|---|---|
 | kept | code as before, CAL_DONE high, RST_N released | high |
 | kept, por_n fell | code as before, CAL_DONE high, RST_N released | fell |
