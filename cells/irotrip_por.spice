@@ -11,11 +11,11 @@
 xfollow memory memory VDD VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, memory about 15 mV above a dip at ss_cold
 xref_sink mirror VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a quarter of the detector sink, same corner spread
 xref mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four times longer than each output
-xsupply0 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ five short outputs, about ten times the l=4 refill, so a late decision cannot come
-xsupply1 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsupply2 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsupply3 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsupply4 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsupply0 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=4.26 ps=4.26 $ five short, wide outputs, about forty times the l=4 refill, so no decision comes late
+xsupply1 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=4.26 ps=4.26
+xsupply2 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=4.26 ps=4.26
+xsupply3 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=4.26 ps=4.26
+xsupply4 memory mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=4.26 ps=4.26
 xkick mirror delay_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the outputs fully on while por_n is low
 xcmemory memory VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF against about 5 fF on sense
 
