@@ -64,6 +64,23 @@ until the search starts, which takes out the error that a fast power-up leaves o
 
 From EN to CAL_DONE this takes 40 cycles, the most that the specification allows, at every clock from 80 to 120 kHz.
 
+## Brown-outs into the power-on zone
+
+The kit flops of the logic keep their state at the bottom of a supply dip, but a fast return from
+about 0.5 to 0.7 V can flip some of them with por_n still high. Two things make every dip either keep
+the whole state or clear it:
+
+- The power-on clear's detector runs from a node that follows the supply down at once and refills
+  only at a mirrored current, so it still sees the bottom of a dip while the supply returns. At tt and
+  ff_hot it clears every dip to 0.8 V or lower, held 100 us, before the supply is back, and releases
+  por_n only above 0.95 V. At ss_cold, where the flops keep their state through such dips, it clears
+  dips with slow edges and deep dips.
+- The logic stores the held code and the done flag twice, the second copy inverted, and reports
+  CAL_DONE only while each pair holds opposite values. Once CAL_DONE is high, the search's own flops
+  no longer reach the reference, the mux or the hysteresis, and the TRIM pins follow CAL_DONE. An
+  upset that por_n did not clear then reads as an uncalibrated part with RST_N low, and the chip
+  calibrates it again as after a power-on.
+
 ## Results
 
 Every figure below comes from one whole run, `.ci/run` on a clean clone on 2026-12-22, with the divider
