@@ -279,10 +279,18 @@ Power-on clear decided 36 to 67 us after the return at ss_cold
   gave a mix for dips to 0.50, 0.55 and 0.65 V: RST_N rose about 65 us after the supply was back and
   fell again 2 us later, when por_n cleared the part. The detector's sink carries about 0.03 nA at
   ss_cold, so sense was still above its threshold when the supply returned, and the slow refill of
-  memory let the detector finish its decision long after the return. The refill devices are now
-  l=0.5 um instead of 4 um. At ss_cold por_n then falls at most 14 us after a return edge of 20 us,
-  and dips to 0.72 V and above with 1 or 20 us edges are kept, as the kit flops keep their state
-  there (por_zone, schematic). tt and ff_hot still clear every dip to 0.8 V before the supply is back.
+  memory let the detector finish its decision long after the return. With refill devices of l=0.5 um
+  instead of 4 um the decision still came 2.5 to 14 us after a 20 us return edge (por_zone at
+  ss_cold, schematic), and brownout_cells at ss_cold still mixed the 0.50 V dip: RST_N was released
+  9 us after the return, 4 us before por_n fell. The refill devices are now also four times wider
+  (w=1.68 l=0.5 um). At ss_cold a dip with 20 us edges is then decided before the return edge ends,
+  a dip with 1 us edges at most 3 us after it, and dips to 0.72 V with 20 us edges and above are kept,
+  as the kit flops keep their state there. tt and ff_hot clear every dip to 0.8 V before the supply
+  is back (por_zone, schematic). All 18 runs of brownout_cells then left no mix (three corners, six
+  dips, routed kit-cell logic, divider and comparator extracted). One run of por_zone, at ss_cold
+  with a dip to 0.50 V and 1 us edges, gave two low pulses of por_n instead of one, as memory fell
+  again to 0.65 V 6 us after the first release. Both pulses clear the part, and the cause was not
+  found.
   A detector fast enough to decide within the dip at ss_cold would need about ten times its sink
   current, which the 3 nA budget at ff_hot does not allow.
 
