@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-Written by ``make crossings`` (crossings/run.py) from simulations of the schematic cells with the divider and the comparator extracted, 2026-12-22. Each block's shortest bench runs at the crossings below, and every row of its block is printed as signoff judged it there, missed rows too. The specification's own corners are not repeated here.
+Written by ``make crossings`` (crossings/run.py) from simulations of the schematic cells with the divider and the comparator extracted, 2026-12-23. Each block's shortest bench runs at the crossings below, and every row of its block is printed as signoff judged it there, missed rows too. The specification's own corners are not repeated here.
 
 - ``ss_cold_high_supply``: slow devices and passives, 0 C, 1.95 V
 - ``ff_hot_low_supply``: fast devices and passives, 70 C, 1.62 V
@@ -11,7 +11,7 @@ Written by ``make crossings`` (crossings/run.py) from simulations of the schemat
 irotrip_bias, bench ``bias_dc``
 -------------------------------
 
-``signoff sim crossings/crossings.toml bias_dc --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/bias_dc -j 4`` exited with 1 (1 for a missed row or a failed run).
+``signoff sim crossings/crossings.toml bias_dc --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/bias_dc -j 2`` exited with 1 (1 for a missed row or a failed run).
 
 ::
 
@@ -29,62 +29,62 @@ irotrip_bias, bench ``bias_dc``
 irotrip_por, bench ``por_levels``
 ---------------------------------
 
-``signoff sim crossings/crossings.toml por_levels --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/por_levels -j 4`` exited with 0 (1 for a missed row or a failed run).
+``signoff sim crossings/crossings.toml por_levels --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/por_levels -j 2`` exited with 0 (1 for a missed row or a failed run).
 
 ::
 
-   por_levels ss_cold_high_supply: idd=-4.8167e-11, idd_na=0.048167, fall_at=0.14032, rise_at=0.40456, fall_v=0.62376, rise_v=0.70472, hysteresis_mv=80.962, fall_edges=1, rise_edges=1
-   por_levels ff_hot_low_supply: idd=-1.6225e-09, idd_na=1.6225, fall_at=0.11298, rise_at=0.44672, fall_v=0.67844, rise_v=0.78904, hysteresis_mv=110.59, fall_edges=1, rise_edges=1
-   por_levels ss_low_passives: idd=-4.575e-11, idd_na=0.04575, fall_at=0.13976, rise_at=0.40408, fall_v=0.62488, rise_v=0.70376, hysteresis_mv=78.882, fall_edges=1, rise_edges=1
-   por_levels ff_high_passives: idd=-1.6346e-09, idd_na=1.6346, fall_at=0.11303, rise_at=0.44676, fall_v=0.67834, rise_v=0.78912, hysteresis_mv=110.78, fall_edges=1, rise_edges=1
-   row por_fall, met on the schematic: 0.62376 V (at least 0.5, at most 0.85) at ss_cold_high_supply; 4 values from 0.62376 to 0.67844
-   row por_rise, met on the schematic: 0.78912 V (at most 0.9) at ff_high_passives; 4 values from 0.70376 to 0.78912
-   row por_hysteresis, met on the schematic: 78.882 mV (at least 20) at ss_low_passives; 4 values from 78.882 to 110.78
+   por_levels ss_cold_high_supply: idd=-2.5882e-10, idd_na=0.25882, fall_at=0.05028, rise_at=0.47955, fall_v=0.80384, rise_v=0.85471, hysteresis_mv=50.868, fall_edges=1, rise_edges=1
+   por_levels ff_hot_low_supply: idd=-1.9404e-09, idd_na=1.9405, fall_at=0.04246, rise_at=0.48334, fall_v=0.81948, rise_v=0.86227, hysteresis_mv=42.794, fall_edges=1, rise_edges=1
+   por_levels ss_low_passives: idd=-2.7448e-11, idd_na=0.027448, fall_at=0.05028, rise_at=0.47801, fall_v=0.80384, rise_v=0.85163, hysteresis_mv=47.788, fall_edges=1, rise_edges=1
+   por_levels ff_high_passives: idd=-1.9572e-09, idd_na=1.9572, fall_at=0.04246, rise_at=0.48339, fall_v=0.81948, rise_v=0.86238, hysteresis_mv=42.9, fall_edges=1, rise_edges=1
+   row por_fall, met on the schematic: 0.81948 V (at least 0.5, at most 0.85) at ff_hot_low_supply; 4 values from 0.80384 to 0.81948
+   row por_rise, met on the schematic: 0.86238 V (at most 0.9) at ff_high_passives; 4 values from 0.85163 to 0.86238
+   row por_hysteresis, met on the schematic: 42.794 mV (at least 20) at ff_hot_low_supply; 4 values from 42.794 to 50.868
    row por_fall_edges, met on the schematic: 1 (at least 1, at most 1) at ss_cold_high_supply; 4 values from 1 to 1
    row por_rise_edges, met on the schematic: 1 (at least 1, at most 1) at ss_cold_high_supply; 4 values from 1 to 1
-   row por_current, met on the schematic: 1.63464 nA (at most 3) at ff_high_passives; 4 values from 0.04575 to 1.6346
+   row por_current, met on the schematic: 1.95721 nA (at most 3) at ff_high_passives; 4 values from 0.027448 to 1.9572
    Not a sign-off. Schematic of irotrip_por, sky130_fd_sc_hd__buf_1; runs in build/crossings/por_levels/spec
 
 irotrip_divider, bench ``divider_dc``
 -------------------------------------
 
-``signoff sim crossings/crossings.toml divider_dc --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/divider_dc -j 4`` exited with 0 (1 for a missed row or a failed run).
+``signoff sim crossings/crossings.toml divider_dc --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/divider_dc -j 2`` exited with 0 (1 for a missed row or a failed run).
 
 ::
 
-   divider_dc ss_cold_high_supply: tap_error_mv=-0.045707, current_na=1.0321
-   divider_dc ff_hot_low_supply: tap_error_mv=-0.013799, current_na=9.3594
-   divider_dc ss_low_passives: tap_error_mv=-0.61581, current_na=0.072944
-   divider_dc ff_high_passives: tap_error_mv=-0.001193, current_na=135.62
-   divider_dc ss_cold_high_supply temp=70: tap_error_mv=-0.0012607, current_na=81.517
-   divider_dc ff_hot_low_supply temp=70: tap_error_mv=-0.013799, current_na=9.3594
-   divider_dc ss_low_passives temp=70: tap_error_mv=-0.0081169, current_na=10.504
-   divider_dc ff_high_passives temp=70: tap_error_mv=-0.001193, current_na=135.62
-   row divider_current, met on the schematic: 135.617 nA (at most 150) at ff_high_passives; 4 values from 0.072944 to 135.62
-   row divider_leakage, met on the schematic: -0.013799 mV (at least -0.33, at most 0.33) at ff_hot_low_supply temp=70; 4 values from -0.013799 to -0.001193
+   divider_dc ss_cold_high_supply: tap_error_mv=-0.045703, current_na=1.0321
+   divider_dc ff_hot_low_supply: tap_error_mv=-0.013808, current_na=9.3594
+   divider_dc ss_low_passives: tap_error_mv=-0.61569, current_na=0.07294
+   divider_dc ff_high_passives: tap_error_mv=-0.0011921, current_na=135.62
+   divider_dc ss_cold_high_supply temp=70: tap_error_mv=-0.0012609, current_na=81.517
+   divider_dc ff_hot_low_supply temp=70: tap_error_mv=-0.013808, current_na=9.3594
+   divider_dc ss_low_passives temp=70: tap_error_mv=-0.008115, current_na=10.504
+   divider_dc ff_high_passives temp=70: tap_error_mv=-0.0011921, current_na=135.62
+   row divider_current, met on the schematic: 135.617 nA (at most 150) at ff_high_passives; 4 values from 0.07294 to 135.62
+   row divider_leakage, met on the schematic: -0.0138075 mV (at least -0.33, at most 0.33) at ff_hot_low_supply temp=70; 4 values from -0.013808 to -0.0011921
    Not a sign-off. Schematic of sky130_fd_sc_hd__buf_1, irotrip_preset, irotrip_mux, sky130_fd_sc_hd__nand3_1; runs in build/crossings/divider_dc/spec
 
 irotrip_preset, bench ``preset``
 --------------------------------
 
-``signoff sim crossings/crossings.toml preset --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/preset -j 4`` exited with 0 (1 for a missed row or a failed run).
+``signoff sim crossings/crossings.toml preset --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/preset -j 2`` exited with 0 (1 for a missed row or a failed run).
 
 ::
 
-   preset ss_cold_high_supply: tap_held=0.6502, mid_held=1.3001, supply=1.95, preset_current=-1.5342e-07, tap_error_mv=0.2045, mid_error_mv=0.126, current_na=153.42, tap_before=0.65012, tap_after=0.64991, mid_before=1.3001, mid_after=1.2999, mid_release_mv=-0.144, release_mv=-0.2045
-   preset ff_hot_low_supply: tap_held=0.54002, mid_held=1.08, supply=1.62, preset_current=-1.7227e-07, tap_error_mv=0.0182, mid_error_mv=-0.045, current_na=172.27, tap_before=0.54002, tap_after=0.53999, mid_before=1.08, mid_after=1.08, mid_release_mv=0.033, release_mv=-0.0321
-   preset ss_low_passives: tap_held=0.56673, mid_held=1.1333, supply=1.7, preset_current=-1.808e-07, tap_error_mv=0.059033, mid_error_mv=-0.065333, current_na=180.8, tap_before=0.56671, tap_after=0.56651, mid_before=1.1333, mid_after=1.1331, mid_release_mv=-0.167, release_mv=-0.2032
-   preset ff_high_passives: tap_held=0.65001, mid_held=1.3, supply=1.95, preset_current=-1.5338e-07, tap_error_mv=0.0099, mid_error_mv=0.005, current_na=153.38, tap_before=0.65001, tap_after=0.65, mid_before=1.3, mid_after=1.3, mid_release_mv=-0.006, release_mv=-0.0109
-   row preset_tap, met on the schematic: 0.2045 mV (at least -1, at most 1) at ss_cold_high_supply; 4 values from 0.0099 to 0.2045
+   preset ss_cold_high_supply: tap_held=0.6502, mid_held=1.3001, supply=1.95, preset_current=-1.5341e-07, tap_error_mv=0.2046, mid_error_mv=0.126, current_na=153.41, tap_before=0.65012, tap_after=0.64991, release_mv=-0.2045
+   preset ff_hot_low_supply: tap_held=0.54002, mid_held=1.08, supply=1.62, preset_current=-1.7227e-07, tap_error_mv=0.0182, mid_error_mv=-0.045, current_na=172.27, tap_before=0.54002, tap_after=0.53999, release_mv=-0.0321
+   preset ss_low_passives: tap_held=0.56673, mid_held=1.1333, supply=1.7, preset_current=-1.8084e-07, tap_error_mv=0.059333, mid_error_mv=-0.065333, current_na=180.84, tap_before=0.56671, tap_after=0.56651, release_mv=-0.2033
+   preset ff_high_passives: tap_held=0.65001, mid_held=1.3, supply=1.95, preset_current=-1.535e-07, tap_error_mv=0.0104, mid_error_mv=0.005, current_na=153.5, tap_before=0.65001, tap_after=0.65, release_mv=-0.0112
+   row preset_tap, met on the schematic: 0.2046 mV (at least -1, at most 1) at ss_cold_high_supply; 4 values from 0.0104 to 0.2046
    row preset_mid, met on the schematic: 0.126 mV (at least -2, at most 2) at ss_cold_high_supply; 4 values from -0.065333 to 0.126
-   row preset_release, met on the schematic: -0.2045 mV (at least -0.5, at most 0.5) at ss_cold_high_supply; 4 values from -0.2045 to -0.0109
-   row preset_current, met on the schematic: 180.803 nA (at most 300) at ss_low_passives; 4 values from 153.38 to 180.8
+   row preset_release, met on the schematic: -0.2045 mV (at least -0.5, at most 0.5) at ss_cold_high_supply; 4 values from -0.2045 to -0.0112
+   row preset_current, met on the schematic: 180.842 nA (at most 300) at ss_low_passives; 4 values from 153.41 to 180.84
    Not a sign-off. Schematic of sky130_fd_sc_hd__buf_1, irotrip_preset, irotrip_mux, sky130_fd_sc_hd__nand3_1; runs in build/crossings/preset/spec
 
 irotrip_vref, bench ``vref_dc``
 -------------------------------
 
-``signoff sim crossings/crossings.toml vref_dc --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/vref_dc -j 4`` exited with 1 (1 for a missed row or a failed run).
+``signoff sim crossings/crossings.toml vref_dc --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/vref_dc -j 2`` exited with 1 (1 for a missed row or a failed run).
 
 ::
 
@@ -123,22 +123,24 @@ irotrip_vref, bench ``vref_dc``
 irotrip_comparator, bench ``comparator_tran``
 ---------------------------------------------
 
-``signoff sim crossings/crossings.toml comparator_tran --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/comparator_tran -j 4`` exited with 1 (1 for a missed row or a failed run).
+``signoff sim crossings/crossings.toml comparator_tran --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/comparator_tran -j 2`` exited with 0 (1 for a missed row or a failed run).
 
 ::
 
-   comparator_tran ss_cold_high_supply: t_rise=0.0010018, t_fall=0.003018, trip_rise=5.016e-05, trip_fall=-0.00036996, t_res_rise=0.00011499, t_res_fall=0.0003132, resolve_rise_us=14.488, resolve_fall_us=12.7, resolve_us=14.488, t_rise_monitor=0.0057803, t_fall_monitor=0.01208, rise_monitor=0.0087902, fall_monitor=-0.00039682, t_del_rise=0.0001103, t_del_fall=0.0003066, delay_rise_us=9.8002, delay_fall_us=6.1, delay_us=9.8002
-   comparator_tran ff_hot_low_supply: t_rise=0.001005, t_fall=0.003012, trip_rise=0.00013977, trip_fall=-0.00024451, t_res_rise=0.0001104, t_res_fall=0.0003079, resolve_rise_us=9.9002, resolve_fall_us=7.4001, resolve_us=9.9002, t_rise_monitor=0.006068, t_fall_monitor=0.012038, rise_monitor=0.01029, fall_monitor=-0.00018644, t_del_rise=0.000107, t_del_fall=0.0003037, delay_rise_us=6.5002, delay_fall_us=3.2001, delay_us=6.5002
-   comparator_tran ss_low_passives: t_rise=0.0010008, t_fall=0.0030163, trip_rise=1.6522e-05, trip_fall=-0.0003567, t_res_rise=0.0001118, t_res_fall=0.00031037, resolve_rise_us=11.3, resolve_fall_us=9.8656, resolve_us=11.3, t_rise_monitor=0.0058052, t_fall_monitor=0.01207, rise_monitor=0.0090254, fall_monitor=-0.00034525, t_del_rise=0.000108, t_del_fall=0.0003054, delay_rise_us=7.5002, delay_fall_us=4.9, delay_us=7.5002
-   comparator_tran ff_high_passives: the measure t_del_fall found nothing, and other figures rest on it; see build/crossings/comparator_tran/spec/comparator_tran/ff_high_passives/run.log
-   row comparator_resolution, not measured: 1 of 4 runs gave no value: at ff_high_passives, the measure t_del_fall found nothing, and other figures rest on it; see build/crossings/comparator_tran/spec/comparator_tran/ff_high_passives/run.log
-   row comparator_delay, not measured: 1 of 4 runs gave no value: at ff_high_passives, the measure t_del_fall found nothing, and other figures rest on it; see build/crossings/comparator_tran/spec/comparator_tran/ff_high_passives/run.log
+   comparator_tran ss_cold_high_supply: t_rise=0.0010018, t_fall=0.003018, trip_rise=4.0708e-05, trip_fall=-0.00036595, t_res_rise=0.0001149, t_res_fall=0.000313, resolve_rise_us=14.4, resolve_fall_us=12.5, resolve_us=14.4, t_rise_monitor=0.0057803, t_fall_monitor=0.012079, rise_monitor=0.0088121, fall_monitor=-0.00039005, monitor_rise_edges=1, monitor_fall_edges=1, t_del_rise=0.00011044, t_del_fall=0.0003066, delay_rise_us=9.9371, delay_fall_us=6.1, delay_us=9.9371
+   comparator_tran ff_hot_low_supply: t_rise=0.0010048, t_fall=0.003012, trip_rise=9.7306e-05, trip_fall=-0.00024262, t_res_rise=0.0001105, t_res_fall=0.0003077, resolve_rise_us=10, resolve_fall_us=7.2001, resolve_us=10, t_rise_monitor=0.0060697, t_fall_monitor=0.01204, rise_monitor=0.010347, fall_monitor=-0.00019393, monitor_rise_edges=1, monitor_fall_edges=1, t_del_rise=0.00010708, t_del_fall=0.0003037, delay_rise_us=6.5816, delay_fall_us=3.2001, delay_us=6.5816
+   comparator_tran ss_low_passives: t_rise=0.0010008, t_fall=0.0030163, trip_rise=1.4496e-05, trip_fall=-0.00034644, t_res_rise=0.0001117, t_res_fall=0.0003103, resolve_rise_us=11.2, resolve_fall_us=9.8001, resolve_us=11.2, t_rise_monitor=0.0058052, t_fall_monitor=0.01207, rise_monitor=0.0090255, fall_monitor=-0.0003464, monitor_rise_edges=1, monitor_fall_edges=1, t_del_rise=0.00010807, t_del_fall=0.0003054, delay_rise_us=7.5713, delay_fall_us=4.9, delay_us=7.5713
+   comparator_tran ff_high_passives: t_rise=0.0010068, t_fall=0.003013, trip_rise=0.00014006, trip_fall=-0.00026608, t_res_rise=0.0001132, t_res_fall=0.00030958, resolve_rise_us=12.7, resolve_fall_us=9.0769, resolve_us=12.7, t_rise_monitor=0.0060218, t_fall_monitor=0.012041, rise_monitor=0.010108, fall_monitor=-0.00019873, monitor_rise_edges=1, monitor_fall_edges=1, t_del_rise=0.00010908, t_del_fall=0.0003044, delay_rise_us=8.5755, delay_fall_us=3.9, delay_us=8.5755
+   row comparator_resolution, met on the schematic: 14.4001 us (at most 15) at ss_cold_high_supply; 4 values from 10 to 14.4
+   row comparator_delay, met on the schematic: 9.9371 us (at most 15) at ss_cold_high_supply; 4 values from 6.5816 to 9.9371
+   row comparator_monitor_edges_rise, met on the schematic: 1 (at least 1, at most 1) at ss_cold_high_supply; 4 values from 1 to 1
+   row comparator_monitor_edges_fall, met on the schematic: 1 (at least 1, at most 1) at ss_cold_high_supply; 4 values from 1 to 1
    Not a sign-off. Schematic of irotrip_bias, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__nand3_1; runs in build/crossings/comparator_tran/spec
 
 irotrip_mux, bench ``mux_dc``
 -----------------------------
 
-``signoff sim crossings/crossings.toml mux_dc --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/mux_dc -j 4`` exited with 0 (1 for a missed row or a failed run).
+``signoff sim crossings/crossings.toml mux_dc --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/mux_dc -j 2`` exited with 0 (1 for a missed row or a failed run).
 
 ::
 
@@ -158,7 +160,7 @@ irotrip_mux, bench ``mux_dc``
 irotrip_reset, bench ``reset_levels``
 -------------------------------------
 
-``signoff sim crossings/crossings.toml reset_levels --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/reset_levels -j 4`` exited with 0 (1 for a missed row or a failed run).
+``signoff sim crossings/crossings.toml reset_levels --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/reset_levels -j 2`` exited with 0 (1 for a missed row or a failed run).
 
 ::
 
@@ -174,18 +176,18 @@ irotrip_reset, bench ``reset_levels``
 irotrip_logic (kit cells), bench ``logic_cells``
 ------------------------------------------------
 
-``signoff sim crossings/crossings.toml logic_cells --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/logic_cells -j 4`` exited with 0 (1 for a missed row or a failed run).
+``signoff sim crossings/crossings.toml logic_cells --corner ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 --out build/crossings/logic_cells -j 2`` exited with 0 (1 for a missed row or a failed run).
 
 ::
 
-   logic_cells ss_cold_high_supply: enable_at=2.005e-05, done_at=0.000415, search_cycles=40, bit0=1.95, bit1=1.95, bit2=3.841e-09, bit3=3.9798e-09, bit4=1.95, code=19, hyst_en_done=1.95, hyst_force_done=6.8292e-06, cal_mode_done=-2.0819e-07, kept0=1.95, kept1=1.95, kept2=3.2965e-08, kept3=3.2737e-08, kept4=1.95, code_kept=19, done_low_min=1.95, hyst_en_low_min=1.95, done_kept=1, cleared0=9.8834e-09, cleared1=9.8834e-09, cleared2=9.8833e-09, cleared3=9.8833e-09, cleared4=9.8834e-09, code_cleared=0, done_after_clear=3.3697e-07, done_cleared=1
-   logic_cells ff_hot_low_supply: enable_at=2.0063e-05, done_at=0.000415, search_cycles=40, bit0=1.62, bit1=1.62, bit2=2.9259e-08, bit3=2.9206e-08, bit4=1.62, code=19, hyst_en_done=1.62, hyst_force_done=1.1607e-06, cal_mode_done=-1.8602e-08, kept0=1.62, kept1=1.62, kept2=2.8479e-08, kept3=2.8478e-08, kept4=1.62, code_kept=19, done_low_min=1.62, hyst_en_low_min=1.62, done_kept=1, cleared0=2.8258e-08, cleared1=2.8258e-08, cleared2=2.8258e-08, cleared3=2.8258e-08, cleared4=2.8258e-08, code_cleared=0, done_after_clear=3.0958e-07, done_cleared=1
-   logic_cells ss_low_passives: enable_at=2.0043e-05, done_at=0.000415, search_cycles=40, bit0=1.7, bit1=1.7, bit2=2.7101e-08, bit3=2.7269e-08, bit4=1.7, code=19, hyst_en_done=1.7, hyst_force_done=-1.3881e-05, cal_mode_done=-3.5061e-07, kept0=1.7, kept1=1.7, kept2=4.4043e-09, kept3=4.389e-09, kept4=1.7, code_kept=19, done_low_min=1.7, hyst_en_low_min=1.7, done_kept=1, cleared0=5.045e-09, cleared1=5.045e-09, cleared2=5.0452e-09, cleared3=5.0452e-09, cleared4=5.045e-09, code_cleared=0, done_after_clear=3.6436e-07, done_cleared=1
-   logic_cells ff_high_passives: enable_at=2.0061e-05, done_at=0.000415, search_cycles=40, bit0=1.95, bit1=1.95, bit2=4.6558e-08, bit3=4.6673e-08, bit4=1.95, code=19, hyst_en_done=1.95, hyst_force_done=-8.4434e-07, cal_mode_done=-5.9613e-07, kept0=1.95, kept1=1.95, kept2=4.2889e-08, kept3=4.2891e-08, kept4=1.95, code_kept=19, done_low_min=1.95, hyst_en_low_min=1.95, done_kept=1, cleared0=4.2832e-08, cleared1=4.2832e-08, cleared2=4.2832e-08, cleared3=4.2832e-08, cleared4=4.2832e-08, code_cleared=0, done_after_clear=3.2498e-07, done_cleared=1
+   logic_cells ss_cold_high_supply: enable_at=2.0049e-05, done_at=0.00041501, search_cycles=40, bit0=1.95, bit1=1.95, bit2=9.8658e-09, bit3=9.8954e-09, bit4=1.95, code=19, hyst_en_done=1.95, hyst_force_done=9.8678e-09, cal_mode_done=9.894e-09, kept0=1.95, kept1=1.95, kept2=9.8857e-09, kept3=9.8887e-09, kept4=1.95, code_kept=19, done_low_min=1.95, hyst_en_low_min=1.95, done_kept=1, cleared0=9.8823e-09, cleared1=9.8823e-09, cleared2=9.8833e-09, cleared3=9.8833e-09, cleared4=9.8822e-09, code_cleared=0, done_after_clear=1.2239e-06, done_cleared=1
+   logic_cells ff_hot_low_supply: enable_at=2.0048e-05, done_at=0.00041501, search_cycles=40, bit0=1.62, bit1=1.62, bit2=2.8254e-08, bit3=2.8256e-08, bit4=1.62, code=19, hyst_en_done=1.62, hyst_force_done=2.8254e-08, cal_mode_done=2.8253e-08, kept0=1.62, kept1=1.62, kept2=2.8266e-08, kept3=2.826e-08, kept4=1.62, code_kept=19, done_low_min=1.62, hyst_en_low_min=1.62, done_kept=1, cleared0=2.8258e-08, cleared1=2.8258e-08, cleared2=2.8258e-08, cleared3=2.8258e-08, cleared4=2.8258e-08, code_cleared=0, done_after_clear=1.1436e-06, done_cleared=1
+   logic_cells ss_low_passives: enable_at=2.0043e-05, done_at=0.00041501, search_cycles=40, bit0=1.7, bit1=1.7, bit2=5.0234e-09, bit3=5.0827e-09, bit4=1.7, code=19, hyst_en_done=1.7, hyst_force_done=5.0077e-09, cal_mode_done=5.0753e-09, kept0=1.7, kept1=1.7, kept2=5.0492e-09, kept3=5.0488e-09, kept4=1.7, code_kept=19, done_low_min=1.7, hyst_en_low_min=1.7, done_kept=1, cleared0=5.043e-09, cleared1=5.0431e-09, cleared2=5.0452e-09, cleared3=5.0452e-09, cleared4=5.0428e-09, code_cleared=0, done_after_clear=1.3541e-06, done_cleared=1
+   logic_cells ff_high_passives: enable_at=2.0046e-05, done_at=0.00041501, search_cycles=40, bit0=1.95, bit1=1.95, bit2=4.2834e-08, bit3=4.2836e-08, bit4=1.95, code=19, hyst_en_done=1.95, hyst_force_done=4.2838e-08, cal_mode_done=4.2835e-08, kept0=1.95, kept1=1.95, kept2=4.2833e-08, kept3=4.2833e-08, kept4=1.95, code_kept=19, done_low_min=1.95, hyst_en_low_min=1.95, done_kept=1, cleared0=4.2832e-08, cleared1=4.2832e-08, cleared2=4.2832e-08, cleared3=4.2832e-08, cleared4=4.2832e-08, code_cleared=0, done_after_clear=1.0446e-06, done_cleared=1
    row logic_cells_cycles, met on the schematic: 40 cycles (at most 40) at ss_cold_high_supply; 4 values from 40 to 40
    row logic_cells_code, met on the schematic: 19 (at least 19, at most 19) at ss_cold_high_supply; 4 values from 19 to 19
    row logic_cells_kept, met on the schematic: 19 (at least 19, at most 19) at ss_cold_high_supply; 4 values from 19 to 19
    row logic_cells_done_kept, met on the schematic: 1 (at least 1) at ss_cold_high_supply; 4 values from 1 to 1
    row logic_cells_cleared, met on the schematic: 0 (at most 0) at ss_cold_high_supply; 4 values from 0 to 0
    row logic_cells_done_cleared, met on the schematic: 1 (at least 1) at ss_cold_high_supply; 4 values from 1 to 1
-   Not a sign-off. Schematic of sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__clkinv_1, sky130_fd_sc_hd__a21o_1, sky130_fd_sc_hd__and3b_1, sky130_fd_sc_hd__nand3b_1 and 43 more; runs in build/crossings/logic_cells/spec
+   Not a sign-off. Schematic of sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__or3b_1, sky130_fd_sc_hd__and2_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nor2_1 and 59 more; runs in build/crossings/logic_cells/spec
