@@ -297,6 +297,17 @@ Power-on clear decided 36 to 67 us after the return at ss_cold
 Logic and reset stage
 ---------------------
 
+Idle bench at ff_hot never calibrated after the held-state check went in
+  The whole sign-off with --release (2026-12-23, divider and comparator extracted, routed kit-cell
+  logic) gave idle_calibrated 0 and 576.8 nA at ff_hot. The idle bench drives CLK through 1 kOhm with
+  20 ns edges. A run that saved the sequencer showed bit 3 dropped at the bit-2 decision and the
+  state held in SEARCH from 270 us on, which the RTL cannot do, so flops took wrong data. A 0.1 us
+  maximum step gave the same result, so it is not the time-step fault of F3. With a kit buffer in
+  front of CLK, as in brownout_cells and logic_cells, the part calibrated and drew 410.7 nA. The
+  routed logic now has 34 flops and four clock-tree leaves instead of 28 and two, and the flow's
+  hold slack at the fast corner is 0.159 ns with its own clock slew, not a 20 ns edge at the pin
+  buffer. The cause is not found, and both idle rows stand open.
+
 Kit-cell flops flipped on the return from a dip, with por_n high
   After calibration, with VCAL removed and the clock stopped, a dip to 0.55 V with 20 us edges held
   100 us left CAL_DONE low and code 2 where the search had kept 14, and a dip to 0.50 V kept

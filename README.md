@@ -83,62 +83,71 @@ the whole state or clear it:
 
 ## Results
 
-Every figure below comes from one whole run, `.ci/run` on a clean clone on 2026-12-22, with the divider
-and the comparator extracted from their layout and every other cell from its schematic, in ngspice 45
-with the search logic in Icarus through d_cosim. The monitor-mode current and the kit-cell logic rows
-simulate the logic as the stock OpenROAD flow's routed netlist at transistor level, clock tree and
-wire capacitance included, with 20 ns clock edges. Mismatch rows use fixed seeds. That run ended in
-SIGNOFF OPEN for the whole monitor, with 144 of its 150 spec items passed and its three planted faults
-caught, and in SIGNOFF PASS for the divider and the comparator.
+Every figure below comes from one whole run, `signoff run signoff/irotrip.toml --release` in the
+working clone on 2026-12-23, with the divider and the comparator extracted from their layout and every
+other cell from its schematic, in ngspice 45 with the search logic in Icarus through d_cosim. The
+monitor-mode current, the power-on zone and the kit-cell logic rows simulate the logic as the stock
+OpenROAD flow's routed netlist at transistor level, clock tree and wire capacitance included, with
+20 ns clock edges. Mismatch rows use fixed seeds. That run passed 161 of its 166 spec items and caught
+its three planted faults, and ended in SIGNOFF FAIL (see below).
 
 The binding rows of the specification, worst case over every corner, sample and condition that the
 row names:
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| Falling trip, trimmed at 27 C, held at 0 and 70 C, 8 mismatch samples | 1.58 to 1.66 V | 1.6119 to 1.6226 V | lowest at ff_hot, 70 C, sample 4 | met |
-| Hysteresis | 15 to 60 mV | 26.2 to 31.3 mV | lowest at ss_cold | met |
-| Monitor-mode current, clock stopped, routed logic as kit cells | at most 250 nA | 83.2 nA | tt | met |
-| Reset delay after a 1.70 to 1.55 V step | at most 30 us | 2.3 to 5.4 us | worst at ss_cold | met |
+| Falling trip, trimmed at 27 C, held at 0 and 70 C, 8 mismatch samples | 1.58 to 1.66 V | 1.6130 to 1.6222 V | lowest at ff_hot, 70 C, sample 3 | met |
+| Hysteresis | 15 to 60 mV | 26.3 to 31.3 mV | lowest at ss_cold | met |
+| Monitor-mode current, clock stopped, routed logic as kit cells | at most 250 nA | 83.8 nA | tt | met |
+| Reset delay after a 1.70 to 1.55 V step | at most 30 us | 2.3 to 5.3 us | worst at ss_cold | met |
 | Clock cycles from EN to CAL_DONE | at most 40 | 40 | every corner | met |
 | Bias settled after 1.2 V, 10 us and 1 ms ramps | at most 100 us | 0 to 45.8 us | worst at ss_cold, 10 us | met |
-| Highest RST_N/VDD from 0.9 V until calibration ends | at most 0.1 | 3.6e-5 | worst at tt, 10 us | met |
-| Whole monitor detects a falling supply, tt | 1.58 to 1.66 V | 1.6203 V | tt | met |
+| Highest RST_N/VDD from 0.9 V until calibration ends | at most 0.1 | 3.4e-5 | worst at ff_hot, 10 us | met |
+| Whole monitor detects a falling supply, tt | 1.58 to 1.66 V | 1.6204 V | tt | met |
 | Whole monitor detects a falling supply | 1.58 to 1.66 V | 1.6172 to 1.6268 V | every corner | met |
 | Logic testbench failures (Icarus) | 0 | 0 | | met |
 | Unknown logic outputs after reset (Icarus) | 0 | 0 | | met |
-| Model against transistors on the trimmed trip | at most 10 mV | 0.10 mV (code 14) | tt | met |
+| Model against transistors on the trimmed trip | at most 10 mV | 0.12 mV | tt | met |
 | Flow: routing, antenna and open-net violations | 0 | 0 | | met |
-| Flow: worst setup or hold slack, 5% derate, slow corner | at least 0 ns | 0.662 ns | hold | met |
-| Flow: worst setup or hold slack, 5% derate, fast corner | at least 0 ns | 0.164 ns | hold | met |
-| Untrimmed trip sigma, 20 samples (stretch) | at most 40 mV | 6.3 mV | tt | met |
-| Monitor-mode current (stretch) | at most 120 nA | 83.2 nA | tt | met |
+| Flow: worst setup or hold slack, 5% derate, slow corner | at least 0 ns | 0.648 ns | | met |
+| Flow: worst setup or hold slack, 5% derate, fast corner | at least 0 ns | 0.159 ns | | met |
+| Untrimmed trip sigma, 20 samples (stretch) | at most 40 mV | 5.2 mV | tt | met |
+| Monitor-mode current (stretch) | at most 120 nA | 83.8 nA | tt | met |
 
-The falling trip at the three corners from the monitor bench, which calibrates at the corner's own
-temperature, is 1.6203 V at tt (code 14), 1.6268 V at ss_cold (code 21) and 1.6172 V at ff_hot
-(code 8). With 8 mismatch samples at ss_cold and 120 kHz every sample calibrates in 40 cycles, with
-falling trips of 1.6225 to 1.6306 V. The monitor draws 407.7 nA at ff_hot against the project's
-500 nA. The model's own search keeps code 14, as the transistors do, and after a 100 ms power-up ramp
-the model falls at 1.6204 V (project row `slow_ramp_trip`).
+With 8 mismatch samples at ss_cold and 120 kHz every sample calibrates in 40 cycles, with falling
+trips of 1.6244 to 1.6277 V. The model falls at 1.6204 V after a 100 ms power-up ramp (project row
+`slow_ramp_trip`). In the power-on zone (`brownout_cells`, six dips at each corner) no dip left a mix:
+
+| Dip | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.85 V, 20 us edges | kept | kept | kept |
+| 0.75 V, 20 us edges | cleared by por_n | kept | cleared by por_n |
+| 0.65 V and 0.55 V, 20 us edges | cleared by por_n | cleared by por_n | cleared by por_n |
+| 0.50 V, 20 us edges | cleared by por_n | cleared by the held-state check | cleared by por_n |
+| 0.50 V, 200 us edges | cleared by por_n | cleared by por_n | cleared by por_n |
+
+The comparator's offset (3.2 to -4.1 mV, 3 sigma of 8 samples at tt), its offset shift between its
+two tail currents (-0.20 to 0.13 mV) and its load on inm at ss_cold (78.8 fF against 79.0 fF) are now
+met, after the comparator's hysteresis gate was reordered for the ff, high-passives crossing, the
+offset reads were taken before the decision's kick, and the bias-sense replica was shortened (design
+failure notes).
 
 Every block also has rows for its own current and accuracy budget, and the whole monitor has rows for the
-cases of the design review (brown-outs, supplies parked at 1.58 and 1.63 V after a 10 us power-up, a
-supply dip and an EN restart during the search, the code across an EN toggle, both ends of the clock
-range, mismatch at ss_cold). The rows that this run missed are open in `signoff/pending` with their
+cases of the design review. The rows that this run missed stand in `signoff/pending` with their
 figures:
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| Reference settled to 0.5 mV after the largest code step | at most 20 us | 45.0 us | ss_cold |
-| Reference settled to 0.1 mV after a one-code step | at most 8 us | 44.4 us | ss_cold |
-| Half step of the reference, 3 sigma of 8 samples | 0.4 to 0.6 of a step | -0.04 to 1.20 | tt |
-| Comparator offset, 3 sigma of 8 samples | within 5 mV | 5.54 mV | tt |
-| Comparator offset shift between its two tail currents | within 0.3 mV | -0.376 mV | tt |
-| Comparator load on inm | at most 79.0 fF | 80.2 fF | ss_cold |
+| Row | Limit | Figure | Where | State |
+|---|---|---|---|---|
+| Reference settled to 0.5 mV after the largest code step | at most 20 us | 44.8 us | ss_cold | out of reach, three attempts recorded |
+| Reference settled to 0.1 mV after a one-code step | at most 8 us | 44.3 us | ss_cold | out of reach, three attempts recorded |
+| Half step of the reference, 3 sigma of 8 samples | 0.4 to 0.6 of a step | -0.04 to 1.20 | tt | out of reach, three attempts recorded |
+| Search finished in the idle bench (routed kit-cell logic) | 1 | 0 | ff_hot | open, cause not found |
+| Monitor-mode current, clock stopped | at most 500 nA | 576.8 nA | ff_hot | open, follows from the row above |
 
 The reference's slow settling at ss_cold does not stop the search, but it is why the search needs every
-one of its 40 cycles (see the design review, H2). The comparator rows trade against each other and
-against the comparator's resolution at ss_cold; three sizings are in the design failure notes.
+one of its 40 cycles (see the design review, H2). The idle rows at ff_hot broke with this change: with
+CLK driven through 1 kOhm with 20 ns edges, the routed kit-cell logic at ff_hot drops a bit and stalls
+in its search, while a kit buffer in front of CLK calibrates and draws 410.7 nA (design failure notes).
 
 ![Monitor bench at tt](doc/monitor_tt.png)
 
@@ -148,12 +157,10 @@ and plots, and what each dip into the power-on zone leaves at each corner. The V
 described in doc/model.rst, the long records on the model in doc/records.rst and the flow in
 doc/flow.rst.
 
-`signoff run --release` was run on each configuration after that CI run, in the same clone, on
-2026-12-22. The divider and the comparator ended in SIGNOFF PASS. The whole monitor ended in
-SIGNOFF FAIL, with 144 of 150 spec items passed and its three planted faults caught: under the release
-bars the six rows that stand open in `signoff/pending` fail (the reference's two settling rows and its
-half step under mismatch, and the comparator's offset, offset shift and load on inm). No release is
-cut.
+`signoff run --release` was run on each configuration in the working clone on 2026-12-23, before the
+CI run below. The divider and the comparator ended in SIGNOFF PASS. The whole monitor ended in SIGNOFF
+FAIL: the three reference rows are printed as unmet and out of reach, and the two idle rows at ff_hot
+fail. No release is cut.
 
 ## Use
 
@@ -203,3 +210,4 @@ machine varies by about 15% from one run to the next.
 | `tests/` | pytest cases, the logic testbench and the planted faults under `tests/faults/` |
 | `datasheet/` | The datasheet's runs (`make datasheet`, outside CI) and its table generator |
 | `doc/` | The datasheet, design review, design failures, crossings, the flow, the model, the long records and plots |
+| `doc/attempts/` | One record a design attempt at each row that stands out of reach |
