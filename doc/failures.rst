@@ -610,6 +610,15 @@ Model fell 1 mV above the transistors
 Datasheet runs
 --------------
 
+Three RST_N edges at the falling trip in one datasheet trip sample
+  The datasheet's trips bench, started on 2026-12-23 and stopped before it finished, gave three RST_N
+  edges at the falling trip for sample 3 at tt and 0 C (build/datasheet/trips_mismatch_tt, divider and
+  comparator extracted): RST_N fell at about 1.616 V, rose again about 29 us later and fell again about
+  28 us after that. The sign-off's own trip bench (trip_edges, 16 runs at 0 and 70 C with 8 samples)
+  gave one edge in every run of the release run the same day. The datasheet bench keeps its 0.5 us
+  steps and its own decks. Whether this is chatter of the comparator or the trapezoidal ringing seen
+  before on the trip bench was not found, and the case is open.
+
 Monitor-mode current at ss_cold hung on the last time step of its window
   After the comparator's decision at 1.60 V, the trapezoidal rule made the supply current ring from
   one time step to the next between 140 and -16 nA about its mean of 62 nA, so the two halves of the

@@ -27,12 +27,13 @@ d_cosim unless a row says otherwise.
 | EN | input | Active high. Low forces RST_N low without a clock and keeps the held code. While CAL_DONE is low, EN low clears the search and EN high starts a new one |
 | RST_N | output | Active-low reset, rated for 1 pF. Low from VDD = 0.9 V up. Released only with CAL_DONE and EN high and VDD above the rising trip, with one edge at each crossing of a trip |
 | CAL_DONE | output | High once the search has finished. Cleared only by the power-on clear |
-| TRIM[4:0] | output | Held trim code. Cleared only by the power-on clear |
+| TRIM[4:0] | output | Held trim code, read as 0 while CAL_DONE is low. Cleared only by the power-on clear |
 
 ## Start-up sequence
 
-1. Below the power-on clear's level (0.62 to 0.68 V falling, 0.70 to 0.79 V rising) the held code,
-   CAL_DONE and the search are cleared and RST_N is low.
+1. Below the power-on clear's level (0.80 to 0.82 V falling, 0.85 to 0.86 V rising, approached at
+   2 mV/ms) the held code, CAL_DONE and the search are cleared and RST_N is low. After a dip por_n is
+   released only above 0.95 V.
 2. EN high is taken after two synchroniser cycles. The logic holds code 0 with the comparator on the
    divider and waits for two samples above the code-0 trip (about 1.53 V). Until the search starts, a
    preset cell holds the divider's nodes at thirds of VDD.
@@ -78,15 +79,18 @@ table.
 | RST_N released after power-up | same, 1 ms ramp | 1.170 | 1.220 | 1.280 | ms | D6 | extracted core |
 | Bias settled after VDD passes 1.2 V | 10 us and 1 ms ramps | 0 | 34.9 | 45.8 | us | D6 | extracted core |
 | Highest RST_N/VDD from 0.9 V until CAL_DONE | 10 us and 1 ms ramps | | | 3.6e-5 | | C1 | extracted core |
-| Power-on clear, falling and rising level | | 0.62 | | 0.79 | V | C1 | schematic |
+| Power-on clear, falling and rising level | | 0.80 | | 0.86 | V | C2 | schematic |
 | Area, divider | drawn, 84.42 x 70.84 um | | 5980 | | um2 | D7 | layout |
 | Area, comparator | drawn, 75.06 x 55.57 um | | 4171 | | um2 | D7 | layout |
 
 Runs:
 
-- C1: the whole sign-off run of `.ci/run` named in the README's results (`signoff run
-  signoff/irotrip.toml`). The monitor-mode current there is taken with the logic as the stock
+- C1: the whole sign-off run of `.ci/run` on 2026-12-22 (`signoff run signoff/irotrip.toml`), made
+  before the power-on clear, the logic's held-state check and the comparator changed. The monitor-mode current there is taken with the logic as the stock
   OpenROAD flow's routed kit-cell netlist at transistor level, clock tree included.
+- C2: `signoff run signoff/irotrip.toml --release` in the working clone on 2026-12-23, after the
+  power-on clear, the logic's held-state check and the comparator changed. The README's results
+  table gives its figures.
 - D1 to D7: `make datasheet` on 2026-12-22 (`datasheet/run.py`, each run with its command in
   doc/datasheet_figures.csv), with trips, supply_current, delay, glitch, noise, the ramp bench and the
   cell areas. Delay and glitch ran at tt and ss, the slower corner, and not at ff. The trip runs drew 8
@@ -98,8 +102,11 @@ Runs:
 
 The datasheet target covers more than D1 to D7 did. It runs the delay and glitch benches at all three
 corners, 8 mismatch samples of the trips at each corner, and brownout_cells at each corner for the
-power-on zone table below. The rows and plots above stay those of D1 to D7 until the target is run
-again.
+power-on zone table below. It was started on 2026-12-23 on the present design and stopped after its
+trip runs, because it could not finish within the time left beside the CI run, so no figure of it is
+recorded here. The rows and plots above stay those of D1 to D7, made on the design before the
+power-on clear, the logic's held-state check and the comparator changed, until the target is run
+again. The power-on zone's outcome at each corner from C2 is in the README's results.
 
 The supply-current sweep (D2) holds the code with a stand-in for the logic whose outputs follow VDD,
 so it leaves out the kit-cell logic's own leakage. Against the routed kit-cell logic that costs 2.1 nA
@@ -178,27 +185,23 @@ held code (R1), and after power-up ramps of 1, 10 and 100 ms it calibrates to th
 
 ## Open items
 
-These specification rows are not met in C1 and stand in the project's pending list with their
-figures:
+These rows are not met in C2 and stand in the project's pending list with their figures:
 
-- The reference settles in 45.0 us after the search's largest code step and 44.4 us after a one-code
+- The reference settles in 44.8 us after the search's largest code step and 44.3 us after a one-code
   step at ss and 0 C, against 20 and 8 us. The search still calibrates in 40 cycles at 120 kHz with
   mismatch at that corner, because the verify step and the extra cycle before bit 3 absorb it.
 - The reference's calibration half-step spreads from -0.04 to 1.20 of a step with mismatch at tt,
   against 0.4 to 0.6.
-- The comparator's offset (5.54 mV against 5 mV), its shift between tail currents (-0.376 mV against
-  0.3 mV) and its load on the reference at ss (80.2 fF against 79.0 fF), all on the extracted
-  comparator. The offset lies inside the trim, so it moves the search's code and not the trip.
-- At ff devices with high passives, 70 C and 1.95 V, the extracted comparator in monitor mode fell back
-  9 us after a rising decision in the crossing runs.
+- The idle bench at ff_hot, with CLK driven through 1 kOhm with 20 ns edges, never finishes its search
+  with the routed kit-cell logic, so the monitor-mode current there reads 576.8 nA against 500 nA.
 
-The programmable trip for a 3.3 V rail is not built.
+The comparator's offset, its offset shift and its load on inm, open in C1, are met in C2, and the
+comparator passes the ff, high-passives crossing (Corner crossings). The programmable trip for a
+3.3 V rail is not built.
 
 ## Release
 
-`signoff run --release` was run on each configuration after C1, in the same clone, on
-2026-12-22. The divider and the comparator ended in SIGNOFF PASS. The whole monitor ended in
-SIGNOFF FAIL, with 144 of 150 spec items passed and its three planted faults caught: under the release
-bars the six rows that stand open in `signoff/pending` fail (the reference's two settling rows and its
-half step under mismatch, and the comparator's offset, offset shift and load on inm). No release is
-cut.
+`signoff run --release` was run on each configuration in the working clone on 2026-12-23 (C2). The
+divider and the comparator ended in SIGNOFF PASS. The whole monitor ended in SIGNOFF FAIL, with 161 of
+166 spec items passed and its three planted faults caught: the reference's three rows are printed as
+unmet and out of reach, and the two idle rows at ff_hot fail. No release is cut.
