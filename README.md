@@ -182,13 +182,13 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 failing item is listed in `signoff/pending`.
 
 A whole CI run (`.ci/run` in a fresh clone with an empty HOME, with `signoff run` on the three
-configurations, every corner, sample and planted fault) took 903 s on 8 cores on 2026-12-22, which is
-120.4 core-minutes of wall time, with 100.3 minutes of user and 2.2 minutes of system CPU time. The
-whole-monitor spec rows took 774 s of it. The run before this one's bench changes took 1477 s on 8
-cores, with 188 minutes of user CPU time. The same CI, run again on a clean clone after the review's
-refactoring of the trip and model benches (no change to any deck), gave the same verdicts and took
-1032 s on 8 cores, 137.6 core-minutes of wall time and 117.2 minutes of CPU time, so the run time on this
-machine varies by about 15% from one run to the next.
+configurations, every corner, sample and planted fault) on 2026-12-23, on the commit that carries these
+results, took 1959 s on 8 cores, with 235 minutes of user and 3.2 minutes of system CPU time, over
+the specification's aim of 30 minutes. The whole-monitor spec rows took 1820 s of it, and the 18 runs
+of brownout_cells, each about 1.7 GB, are the largest new share. The first two minutes overlapped
+the end of another simulation on the same machine. The run ended with exit 0: the divider and the
+comparator in SIGNOFF PASS, the whole monitor in SIGNOFF OPEN with 161 of 166 spec items passed and
+its three planted faults caught.
 
 ## Files
 
