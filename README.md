@@ -182,8 +182,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 failing item is listed in `signoff/pending`.
 
 A whole CI run (`.ci/run` in a fresh clone with an empty HOME, with `signoff run` on the three
-configurations, every corner, sample and planted fault) on 2026-12-23, on the commit that carries these
-results, took 1959 s on 8 cores, with 235 minutes of user and 3.2 minutes of system CPU time, over
+configurations, every corner, sample and planted fault) on 2026-12-23, on the commit of these results
+(the commits after it change documents only), took 1959 s on 8 cores, with 235 minutes of user and 3.2 minutes of system CPU time, over
 the specification's aim of 30 minutes. The whole-monitor spec rows took 1820 s of it, and the 18 runs
 of brownout_cells, each about 1.7 GB, are the largest new share. The first two minutes overlapped
 the end of another simulation on the same machine. The run ended with exit 0: the divider and the
