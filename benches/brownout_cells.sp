@@ -51,14 +51,14 @@ meas tran code_after find code at=$&read_at
 meas tran done_after find done at=$&read_at
 meas tran released_after find released at=$&read_at
 meas tran released_peak max released from=$&back_at to=$&run_end
-meas tran por_cleared max por_low from=600u to=$&run_end
+meas tran por_low_peak max por_low from=600u to=$&run_end
 let kept = (code_after eq code_before) * (done_after gt 0.5) * (released_after gt 0.5)
 let cleared = (code_after eq 0) * (done_after lt 0.5) * (released_peak lt 0.5)
 if calibrated gt 0.5
   let mixed = 1 - kept - cleared
   echo "kept = $&kept"
   echo "cleared = $&cleared"
-  echo "por_fell = $&por_cleared"
+  echo "por_fell = $&por_low_peak"
   echo "mixed = $&mixed"
 else
   echo "kept = nan"

@@ -67,8 +67,9 @@ module irotrip_ctrl (
   // HELD STATE CHECK
   // The kit flops can lose their state when the supply returns from a dip that
   // leaves por_n high. The held code and flag are stored twice, the second copy
-  // inverted, and CAL_DONE is only reported while each pair holds opposite values. An upset
-  // then reads as an uncalibrated part with RST_N low, never as a wrong code.
+  // inverted, and CAL_DONE is only reported while each pair holds opposite
+  // values. An upset then reads as an uncalibrated part with RST_N low, never as
+  // a wrong code.
   assign held_valid = (kept_check == ~kept) && (done_check == ~done_flag);
   assign cal_done   = done_flag & held_valid;
 

@@ -5,6 +5,7 @@ irotrip_por through one dip into the power-on zone
 * the corner supply.
 .param dip = 0.6 tedge = 20u tdip = 1m
 .csparam bottom = {tdip + tedge}
+.csparam back_end = {tdip + 2 * tedge + 100u}
 vsupply vdd 0 pwl(0 0 100u {vdd} {tdip} {vdd} {tdip + tedge} {dip}
 + {tdip + tedge + 100u} {dip} {tdip + 2 * tedge + 100u} {vdd} {tdip + 2 * tedge + 600u} {vdd})
 
@@ -12,12 +13,9 @@ vsupply vdd 0 pwl(0 0 100u {vdd} {tdip} {vdd} {tdip + tedge} {dip}
 xdut vdd 0 por_n irotrip_por
 xbuf_por_n por_n 0 0 vdd vdd por_n_l sky130_fd_sc_hd__buf_1
 
-.save v(vdd) v(por_n) v(xdut.memory) v(xdut.sense) v(xdut.delay) v(xdut.sense_n)
+.save v(vdd) v(por_n) v(xdut.memory) v(xdut.sense)
 .control
 tran 0.2u 2m
-set wr_singlescale
-set wr_vecnames
-wrdata por_zone.data v(vdd) v(por_n) v(xdut.memory) v(xdut.sense) v(xdut.delay) v(xdut.sense_n)
 let share = v(por_n) / (v(vdd) + 1u)
 meas tran por_min min share from=1m to=1.9m
 meas tran memory_min min v(xdut.memory) from=1m to=1.9m
@@ -46,11 +44,9 @@ echo "release_v = $&release_v"
 * A fall of por_n after the supply is back races the comparator's release of
 * RST_N, so the time from the end of the return edge to the first fall from
 * the dip on is printed, 0 for a fall before it or none at all.
-let back_end = $&bottom + 100u + $&bottom - 1m
 let falling = low * after
 let first_fall = vecmin(moments * falling + 1 * (1 - falling))
-let late_us = 1e6 * max(first_fall - back_end, 0) * (first_fall lt 1)
+let late_us = 1e6 * max(first_fall - $&back_end, 0) * (first_fall lt 1)
 echo "late_us = $&late_us"
-
 .endc
 .end
