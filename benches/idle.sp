@@ -4,8 +4,8 @@ irotrip idle: monitor-mode supply current with the logic as kit cells at transis
 
 * SUPPLY AND CHIP SIDE
 * The clock has 20 ns edges and stops at 480 us, some 40 us after CAL_DONE, since every cycle of
-* the kit cells costs seconds. Its PWL carries a corner every 1 ns across the middle of each edge to
-* keep ngspice's step short where the buffers switch.
+* the kit cells costs seconds. Its PWL carries a corner every 1 ns along each edge to keep ngspice's
+* step short wherever the buffers switch.
 .include clock.spice
 .options klu bypass=1
 vsupply vdd 0 pwl(0 0 10u {vdd})

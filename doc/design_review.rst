@@ -183,7 +183,7 @@ the circuits, the logic and the benches below.
      - high
      - The cause was numerical (failure notes): ngspice crossed the buffered clock edge in one long
        step, in which a flop saw its next data with its own clock edge. The benches' 20 ns clock edges
-       now carry a PWL corner every 1 ns where the buffers switch. The logic they simulate is the
+       now carry a PWL corner every 1 ns along the whole edge. The logic they simulate is the
        stock flow's routed netlist, with its clock tree and wire capacitance.
      - ``logic_cells_*`` at tt, ss_cold and ff_hot and the idle rows at tt and ff_hot, all with 20 ns
        clock edges; the flow rows for hold slack.

@@ -301,12 +301,19 @@ Idle bench at ff_hot never calibrated after the held-state check went in
   The whole sign-off with --release (2026-12-23, divider and comparator extracted, routed kit-cell
   logic) gave idle_calibrated 0 and 576.8 nA at ff_hot. The idle bench drives CLK through 1 kOhm with
   20 ns edges. A run that saved the sequencer showed bit 3 dropped at the bit-2 decision and the
-  state held in SEARCH from 270 us on, which the RTL cannot do, so flops took wrong data. A 0.1 us
-  maximum step gave the same result, so it is not the time-step fault of F3. With a kit buffer in
-  front of CLK, as in brownout_cells and logic_cells, the part calibrated and drew 410.7 nA. The
-  routed logic now has 34 flops and four clock-tree leaves instead of 28 and two, and the flow's
-  hold slack at the fast corner is 0.159 ns with its own clock slew, not a 20 ns edge at the pin
-  buffer. The cause is not found, and both idle rows stand open.
+  state held in SEARCH from 270 us on, which the RTL cannot do, so flops took wrong data. With a
+  kit buffer in front of CLK, as in brownout_cells and logic_cells, the part calibrated and drew
+  410.7 nA.
+
+  The cause is the time-step fault of F3, not the circuit. The shared clock had its 1 ns corners only
+  over 40 to 70% of each rising edge and 50 to 80% of each falling one, and outside that window
+  ngspice could still cross a switching buffer and the flops behind it in one long step. A shorter
+  maximum step does not stop that, which is why 0.1 us gave the same result.
+
+  scripts/clock_pwl.py now puts a corner every 1 ns along the whole of each edge, for every bench
+  that includes benches/clock.spice. ``signoff sim signoff/irotrip.toml idle`` on 2026-12-23, one run
+  at ff_hot and one at tt (divider and comparator extracted, routed kit-cell logic), calibrated at
+  both and drew 410.7 and 83.8 nA. Each run took about 7.5 minutes against about 4 before.
 
 Kit-cell flops flipped on the return from a dip, with por_n high
   After calibration, with VCAL removed and the clock stopped, a dip to 0.55 V with 20 us edges held
@@ -644,18 +651,15 @@ Kit-cell search went wrong with 20 ns clock edges (design review F3)
   leaves 0.16 ns of hold slack at the fast corner, so the race is not one of the circuit.
 
   The idle and logic_cells benches now take a shared 100 kHz clock with 20 ns edges
-  (benches/clock.spice, written by scripts/clock_pwl.py) whose PWL has a corner every 1 ns over 40
-  to 70% of each rising edge and 50 to 80% of each falling one. A kit buffer alone with a 20 ns input
-  edge crosses mid-rail 47 to 51% into a rising edge and 57 to 64% into a falling one at tt, ss_cold
-  and ff_hot, and the clock tree and flops follow within 2 ns. The 0.1 us maximum step of
-  logic_cells, a workaround for the same failure, is gone.
+  (benches/clock.spice, written by scripts/clock_pwl.py) whose PWL has a corner every 1 ns along each
+  edge. The 0.1 us maximum step of logic_cells, a workaround for the same failure, is gone.
 
 Routed logic made the kit-cell benches too slow
   The routed netlist (216 cells with the clock tree, port buffers and wire capacitance) took 170 s
   to 140 us at tt with 1 ns edges against 128 s to 200 us for the synthesised one, and the corners
   along every 20 ns edge tripled the steps. KLU cut the time of the same deck by 32% and device
-  bypass by another 24%, each with the same flop states at every edge to 140 us. The clock's corners
-  were narrowed from the whole edge to the 30% of it where the buffers switch, and the maximum step
-  went from 0.1 to 2 us. Through ``signoff sim``, logic_cells now takes 165, 171 and 191 s of CPU at
-  tt, ss_cold and ff_hot, and idle 248 and 246 s at tt and ff_hot. The idle bench at tt without KLU
-  and bypass took 451 s and drew 83.193 nA against 83.208 nA with them.
+  bypass by another 24%, each with the same flop states at every edge to 140 us. The maximum step
+  went from 0.1 to 2 us. The idle bench at tt without KLU and bypass took 451 s and drew 83.193 nA
+  against 83.208 nA with them. The clock's corners were also narrowed to the 30% of each edge where a
+  lone kit buffer switches, which made the idle bench at ff_hot fail (see "Idle bench at ff_hot never
+  calibrated after the held-state check went in"), and they cover the whole edge again.

@@ -2,9 +2,9 @@ irotrip_logic as kit cells at transistor level, power-up and one search
 .include "$ROOT/logic/irotrip_logic_cells.spice"
 
 * SUPPLY AND INPUTS
-* The clock has 20 ns edges. Its PWL carries a corner every 1 ns across the
-* middle of each edge to keep ngspice's step short where the buffers switch;
-* one step across the edge lets flops take data from their own clock edge.
+* The clock has 20 ns edges. Its PWL carries a corner every 1 ns along each
+* edge to keep ngspice's step short wherever the buffers switch; one step
+* across the edge lets flops take data from their own clock edge.
 .include "$ROOT/benches/clock.spice"
 .options klu bypass=1
 vsupply vdd 0 pwl(0 0 10u {vdd})

@@ -141,13 +141,16 @@ figures:
 | Reference settled to 0.5 mV after the largest code step | at most 20 us | 44.8 us | ss_cold | out of reach, three attempts recorded |
 | Reference settled to 0.1 mV after a one-code step | at most 8 us | 44.3 us | ss_cold | out of reach, three attempts recorded |
 | Half step of the reference, 3 sigma of 8 samples | 0.4 to 0.6 of a step | -0.04 to 1.20 | tt | out of reach, three attempts recorded |
-| Search finished in the idle bench (routed kit-cell logic) | 1 | 0 | ff_hot | open, cause not found |
-| Monitor-mode current, clock stopped | at most 500 nA | 576.8 nA | ff_hot | open, follows from the row above |
 
 The reference's slow settling at ss_cold does not stop the search, but it is why the search needs every
-one of its 40 cycles (see the design review, H2). The idle rows at ff_hot broke with this change: with
-CLK driven through 1 kOhm with 20 ns edges, the routed kit-cell logic at ff_hot drops a bit and stalls
-in its search, while a kit buffer in front of CLK calibrates and draws 410.7 nA (design failure notes).
+one of its 40 cycles (see the design review, H2).
+
+The release run also missed the two idle rows at ff_hot (search finished, and at most 500 nA), with
+576.8 nA. That was ngspice's time step, not the circuit: the benches' clock had its 1 ns corners over
+only part of each edge, and ngspice crossed a switching buffer in one step (design failure notes).
+With a corner every 1 ns along the whole edge, the idle bench alone (`signoff sim`, 2026-12-23,
+divider and comparator extracted, routed kit-cell logic) calibrated at ff_hot and drew 410.7 nA, and
+at tt 83.8 nA. Both rows are met there.
 
 ![Monitor bench at tt](doc/monitor_tt.png)
 
@@ -160,7 +163,7 @@ doc/flow.rst.
 `signoff run --release` was run on each configuration in the working clone on 2026-12-23, before the
 CI run below. The divider and the comparator ended in SIGNOFF PASS. The whole monitor ended in SIGNOFF
 FAIL: the three reference rows are printed as unmet and out of reach, and the two idle rows at ff_hot
-fail. No release is cut.
+failed, which the clock's new corners have since mended. No release is cut.
 
 ## Use
 
@@ -177,6 +180,12 @@ Icarus Verilog 13, OpenVAF, Yosys with read_slang, OpenROAD with the OpenROAD fl
 `$FLOW_HOME` (platform sky130hd), the SKY130 kit under `$PDK_ROOT`, and Python 3.11 with
 numpy, scipy, pytest and matplotlib (installed by the make targets). Every package named in the
 specification is served.
+
+A deck takes the logic from one of the files in `logic/`: Icarus through d_cosim, the stock flow's
+routed kit-cell netlist at transistor level, or a held code. In ngspice the kit-cell logic needs the
+time step held to about 1 ns along every CLK edge, as benches/clock.spice does with a PWL corner every
+1 ns, because otherwise ngspice can cross the kit buffer's sub-nanosecond output edge in one step and
+flops take wrong data.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
 failing item is listed in `signoff/pending`.
