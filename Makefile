@@ -43,9 +43,13 @@ build/irotrip_ctrl_routed.spice: build/irotrip_ctrl_routed.json $(FLOW_RESULTS)/
 	python3 scripts/yosys_to_spice.py $< $@ --kit $(KIT_SPICE) --ports "$(CTRL_PORTS)" --subckt irotrip_ctrl_routed \
 	  --spef $(FLOW_RESULTS)/6_final.spef --source "the stock flow's routed netlist (scripts/flow.sh)"
 
-# The kit-cell benches share this clock; the file is committed.
+# The kit-cell benches share this clock; the ramp bench takes a longer one, which it stops itself.
+# Both files are committed.
 benches/clock.spice: scripts/clock_pwl.py
 	python3 scripts/clock_pwl.py $@
+
+benches/clock_ramp.spice: scripts/clock_pwl.py
+	python3 scripts/clock_pwl.py $@ --stop 1.49e-3
 
 # DRAWN CORE
 layout: build/layout/irotrip_divider.gds build/layout/irotrip_comparator.gds

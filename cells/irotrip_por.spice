@@ -48,10 +48,16 @@ xcdelay delay VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ to VSS, so a fast suppl
 * OUTPUT
 * The first stage switches near 0.65 V, below where delay is left by a dip to
 * 0.9 V and above where it is left by a dip to 0.5 V or lower.
+* After a fast fall to 0 V, delay_n is still low and memory is too low to run
+* the detector, while xready_p barely conducts below 1 V at ss_cold. On the
+* return the capacitor to VDD lifts delay_n with the supply, so por_n is pulled
+* low from about 0.6 V up, and the kick refills memory.
 xready_p delay_n delay VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak against xready_n for the low threshold
 xready_n delay_n delay VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcready VDD delay_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 40 fF, four times the gates on delay_n
 xout_p por_n delay_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xout_n por_n delay_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpor_follow por_n por_n VDD VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xdelay_follow, takes por_n down with the supply
 xcpor por_n VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ keeps por_n low on a fast power-up
 
 cwire_sense sense VSS 1f $ estimated wire load

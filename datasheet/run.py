@@ -200,7 +200,8 @@ def main():
     if "ramp" in stages:
         out = OUT / "ramp"
         command = signoff_sim(sim_command(MONITOR_CONFIG, "ramp", out, corners, cores=args.cores), simulate)
-        gather(out, "ramp", command, logs=("post.log",), expect=["bias_settle_us", "reset_peak_ratio", "calibrated"])
+        gather(out, "ramp", command, logs=("post.log",), expect=["bias_settle_us", "reset_peak_ratio", "calibrated"],
+               netlist=KIT_CELL_NETLIST)
         for folder, corner, conditions, sample in run_folders(ROOT / out, "ramp"):
             try:
                 times = startup.startup_times(read(folder / "ramp_tran.data", startup.NAMES))
@@ -209,7 +210,7 @@ def main():
                 continue
             for name, moment in zip(("cal_done_ms", "released_ms"), times):
                 rows.append({"run": folder.relative_to(ROOT).as_posix(), "bench": "ramp", "corner": corner, "conditions": conditions,
-                             "sample": sample, "figure": name, "value": moment, "netlist": NETLIST,
+                             "sample": sample, "figure": name, "value": moment, "netlist": KIT_CELL_NETLIST,
                              "command": f"{command}; python3 -m measure.startup"})
 
     if "area" in stages:

@@ -180,7 +180,8 @@ def plot_powerup(folder, path):
                 axes.set_ylabel(f"{title} (V)", fontsize=8)
         panels[0][column].set_title(f"tt, {label} from 0 V", fontsize=10)
         panels[2][column].set_xlabel("time (ms)")
-    figure.text(0.01, 0.01, f"{SOURCE}, search logic in Icarus through d_cosim.\nEN tied to VDD, 100 kHz clock, VCAL present. "
+    figure.text(0.01, 0.01, f"{SOURCE}, logic as routed kit cells.\nEN tied to VDD, 100 kHz clock stopped after the search, "
+                "VCAL present, then a fall to 0 V in 10 us and a return in the ramp's time. "
                 f"Runs: {folder.as_posix()}/tt_tramp_*", fontsize=7, color="0.35")
     figure.savefig(path, dpi=DPI)
     plt.close(figure)

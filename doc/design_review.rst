@@ -333,8 +333,13 @@ power-on clear.
        clear runs its detector from a memory node that keeps the bottom of a dip for a few
        microseconds after the return, clears every dip to 0.8 V or lower at tt and ff_hot before the
        supply is back, decides at most 3 us after a return edge (por_zone at ss_cold, schematic), and
-       releases only above 0.95 V. At ss_cold the dip to 0.50 V with 20 us edges was cleared by the
-       held-state check, with por_n high (brownout_cells).
+       releases only above 0.95 V.
      - ``brownout_cells_*`` at every corner (dips to 0.50, 0.55, 0.65, 0.75 and 0.85 V with 20 us
        edges and to 0.50 V with 200 us edges); ``por_zone_*``; the logic testbench's held-upset and
        search-upset cases.
+   * - J2
+     - A calibrated part back from 0 V in 10 us at ss_cold released RST_N above 0.9 V, with the
+       power-on clear left as released.
+     - high
+     - A capacitor from VDD lifts delay_n, and a native follower takes por_n down.
+     - ``startup_reset``, ramp bench with a return; ``por_return_*``.

@@ -294,6 +294,48 @@ Power-on clear decided 36 to 67 us after the return at ss_cold
   A detector fast enough to decide within the dip at ss_cold would need about ten times its sink
   current, which the 3 nA budget at ff_hot does not allow.
 
+Reset released on a return from 0 V at ss_cold after calibration
+  A calibrated part whose supply fell from 1.70 V to 0 V in 10 us, rested 50 us and came back in
+  10 us released RST_N on the way up: the ramp bench, extended by that return, read a highest
+  RST_N/VDD of 0.181 from 0.9 V up at ss_cold (routed kit-cell logic, divider and comparator
+  extracted), against 0.1. No bench had brought a calibrated part back from 0 V before.
+
+  The cause is in the power-on clear. After the fast fall its nodes keep the levels of a released
+  cell: delay_n low, delay at 0.15 V, and por_n at 0.37 V, a junction drop above the supply, after
+  50 us at 0 V. On the return memory is still at 0.07 V when the supply reaches 0.91 V, too low to
+  run the detector, and xready_p (pfet_01v8, w=0.42 l=1 um) barely conducts with 0.75 V of gate drive
+  at ss and 0 C. delay_n reached only 0.37 V and por_n sat at 0.44 V, which the kit buffer passed to
+  the logic as high (the cell alone on the same return, schematic). The kit flops kept CAL_DONE high
+  through the 50 us at 0 V and the comparator's good followed the supply up, so RST_N followed it too
+  until CAL_DONE fell, above 0.9 V. On the cell alone (por_return) the buffered por_n fell below 0.1
+  of VDD only at 0.999 V on a 10 us return at ss_cold and at 0.83 V at tt, and at 1.135 and 0.95 V on
+  a 1 us return.
+
+  A 40 fF capacitor from VDD to delay_n now lifts delay_n with a fast return whenever delay was left
+  low, so por_n is pulled low from about 0.6 V up and the kick refills memory, and a native follower
+  on por_n, like the one on delay, takes por_n down with the supply. On a 10 us return the buffered
+  por_n is below 0.1 of VDD from 0.684 V up at ss_cold, 0.536 V at tt and 0.502 V at ff_hot, and from
+  about 0.5 V up on a 1 ms return, with por_n released at the end of every run (por_return, new rows
+  por_return_clear and por_return_release). The ramp bench at ss_cold then read 3.1e-5 on both ramps.
+  Every other row of the cell holds at its corners (signoff sim of por_levels, por_dips, por_ramp and
+  por_zone at tt, ss_cold and ff_hot, schematic), and por_levels at the four corner crossings gave the
+  same levels as before (0.804 to 0.819 V falling, 0.853 to 0.862 V rising, at most 1.96 nA).
+  brownout_cells at ss_cold now clears the dips to 0.50 and 0.55 V through por_n, where the held-state
+  check had cleared the 0.50 V dip before.
+
+  A 1 us return, faster than the specification's ramps, is not held at ss_cold. The buffered por_n
+  falls below 0.1 of VDD at 0.795 V there, 62 ns before the supply reaches 0.9 V (0.653 V at tt,
+  0.502 V at ff_hot). One run of the ramp bench at ss_cold with 1 us ramps read 0.35: RST_N kept the
+  0.32 V it was left at after the fall until CAL_DONE was cleared at 0.96 V. The case stands open in
+  the pending list.
+
+  The ramp bench now runs the routed kit-cell logic, with the shared clock's corners on a longer PWL
+  that the deck cuts after the search. Its DC reference of the bias current, from a second session of
+  the same deck, holds the logic's outputs low as in reset, because the kit cells made the sweep take
+  many minutes. With the device bypass of the kit-cell transient the sweep settled on false points of
+  0.8 mA at 63 to 75 of its 281 supplies, which read as bias settling in 281 to 291 us on the 1 ms
+  ramp. The sweep now turns bypass off, and the four sweeps at tt and ss_cold had no false point.
+
 Logic and reset stage
 ---------------------
 

@@ -73,8 +73,13 @@ the whole state or clear it:
 - The power-on clear's detector runs from a node that follows the supply down at once and refills
   only at a mirrored current, so it still sees the bottom of a dip while the supply returns. At tt and
   ff_hot it clears every dip to 0.8 V or lower, held 100 us, before the supply is back, and releases
-  por_n only above 0.95 V. At ss_cold, where the flops keep their state through such dips, it clears
-  dips with slow edges and deep dips.
+  por_n only above 0.95 V. At ss_cold, where the flops keep their state through shallower dips, it
+  clears dips to 0.65 V and lower at most 3 us after the return edge, and keeps dips to 0.72 V and
+  higher with 20 us edges. A fall to 0 V clears the part at every corner. After a fast fall the
+  clear's own nodes keep the levels of a released cell, and a capacitor from VDD to its first output
+  stage lifts that stage with the return. On returns of 10 us and 1 ms the logic sees por_n low from
+  0.69 V up at the latest, at ss_cold (por_return, schematic), and RST_N stays low from 0.9 V up
+  (ramp bench, whole monitor).
 - The logic stores the held code and the done flag twice, the second copy inverted, and reports
   CAL_DONE only while each pair holds opposite values. Once CAL_DONE is high, the search's own flops
   no longer reach the reference, the mux or the hysteresis, and the TRIM pins follow CAL_DONE. An
