@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.ramp import bias_settle_us, power_windows, reset_peak_ratio, return_peak_ratio
+from measure.ramp import bias_settle_us, power_windows, reset_peak_ratio, return_peak_ratio, with_reset_logic
+from measure.spice import SimulationError
 from measure.waves import MeasureError
 
 
@@ -99,3 +100,28 @@ def test_the_return_counts_from_0v9_to_the_end_of_the_run():
 def test_a_run_without_a_return_fails():
     with pytest.raises(MeasureError):
         return_peak_ratio(startup(1.2e-3, 0.3, 1.5e-3, fall=9e-3))
+
+
+DECK = """* deck
+xlogic vdd 0 clk por_n en bias_ok good t0 t1 t2 t3 t4 cal hyst_en hyst_force done irotrip_logic
+.subckt irotrip_logic VDD VSS clk por_n en bias_ok good trim0 trim1 trim2 trim3 trim4
++ cal_mode hyst_en hyst_force cal_done
+xctrl VDD VSS clk por_n en bias_ok good trim0 trim1 trim2 trim3 trim4 cal_mode hyst_en hyst_force cal_done irotrip_ctrl_routed
+.ends irotrip_logic
+.end
+"""
+
+
+def test_the_dc_deck_holds_every_logic_output_low():
+    deck = with_reset_logic(DECK)
+    assert "xctrl" not in deck and deck.count(".subckt irotrip_logic") == 1
+    for name in ("trim0", "trim4", "cal_mode", "hyst_en", "hyst_force", "cal_done"):
+        assert f"v{name} {name} VSS 0" in deck
+    assert deck.startswith("* deck\nxlogic") and deck.rstrip().endswith(".end")
+
+
+def test_a_deck_without_one_logic_subcircuit_fails():
+    with pytest.raises(SimulationError):
+        with_reset_logic(DECK.replace("irotrip_logic", "other_logic"))
+    with pytest.raises(SimulationError):
+        with_reset_logic(DECK + DECK)
