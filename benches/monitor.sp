@@ -22,6 +22,11 @@ rcal cal_src vcal 10k
 * MONITOR
 .include dut.spice
 
+* At the default reltol the reference's settling after a code change carries about 0.3 mV of integration
+* error, as much as the margin of some decisions at ss_cold and 120 kHz, and at 1e-4 the comparator's turn
+* at the slow falling trip can still show a 20 ns runt on RST_N. Both are gone at 1e-5.
+.options reltol=1e-5
+
 .save v(vdd) v(rst_n) v(cal_done) v(en) v(clk) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.bias_ok)
 .control
 set wr_singlescale

@@ -374,6 +374,16 @@ Kit-cell flops flipped on the return from a dip, with por_n high
   logic testbench flips each of the 12 held flops in turn and the search's flops after calibration.
   A flip of a bit and of its inverted copy together would still pass the check unseen.
 
+Done flag lost in dips to 0.65 to 0.85 V at ss_cold, with por_n high
+  In the first CI run after the clock's corners went along the whole edge, brownout_cells at ss_cold
+  cleared the dips to 0.65, 0.75 and 0.85 V (20 us edges) through the held-state check, with por_n
+  high, where the release run had kept the 0.75 and 0.85 V dips and cleared the 0.65 V one through
+  por_n. A rerun of the 0.85 V dip with saved waveforms showed the done flag flip 17 us into the fall,
+  at a supply of 0.96 V, with the clock stopped and por_n high, while the comparator's good toggled;
+  the same run with the power-on clear as it was before the return fix flipped the done flag at the
+  bottom of the dip. No dip left a mix, and a part so cleared reads as uncalibrated with RST_N low
+  and calibrates again as after a power-on. Why the flop loses its state at that supply is not found.
+
 Kit-cell search kept a wrong bit at ss_cold
   ngspice lost breakpoints of the periodic pulse clock to round-off (a 5 us delay lost the edges at
   155, 175 and 195 us) and then crossed a 1 ns edge in one step of 38 to 57 ns, in which some flops
@@ -497,6 +507,22 @@ Search repeated for good on a new mismatch sample at 120 kHz
   23 then failed, and the repeated search did the same. The step to bit 3 now waits one cycle more,
   which takes the search to 40 cycles, and the 8 samples calibrate at ss_cold at both clock periods
   (monitor bench at ss_cold, single run, divider and comparator extracted).
+
+Search repeated at ss_cold and 120 kHz through the integration error of the reference
+  With the power-on clear's return fix, the CI run's monitor bench at ss_cold, 120 kHz, mismatch
+  sample 5 never raised CAL_DONE. Its bit-2 decision at code 20 came with 2.2 to 2.9 mV on the
+  comparator, which turned about 5 us after the capture 25 us after the code change, and the verify
+  then failed. The same sample with the old power-on clear, or with either of its two new devices
+  alone, calibrated to code 22. With both devices the reference stood 0.33 mV lower 10 us after the
+  code change, while 10 us before it the two runs agreed within 12 uV, so the draws were the same
+  and the difference was the integration. At reltol=1e-4 both netlists calibrate sample 5 to code
+  22 and agree within 25 uV at that point (runs of the CI's deck to 1 ms, maximum step 2 us). With
+  the whole monitor bench at reltol=1e-4, though, ff_hot at 80 kHz gave three RST_N edges at the slow
+  falling trip, a runt of about 20 ns as the comparator turned, which neither the default reltol with
+  a 5 us maximum step nor reltol=1e-5 shows. The monitor bench now runs at reltol=1e-5, where every
+  one of its rows is met at every corner, clock period and sample (signoff sim of the monitor bench,
+  2026-12-23, 38 minutes of CPU against about 17 before). The bit-2 decision of sample 5 itself
+  stays close, which is the reference's slow settling at ss_cold (vref_settle, out of reach).
 
 Trip bench signature off by 0.08 mV between its two decks
   With the preset holding the tap during the signature sweep, the two decks' comparator flips came
