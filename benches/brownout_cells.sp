@@ -2,7 +2,9 @@ irotrip brown-out into the power-on zone with the logic as kit cells at transist
 .include ../top/irotrip.spice
 .include ../logic/irotrip_logic_cells.spice
 .include clock.spice
-.options klu bypass=1
+* Device bypass is off: with it, a dip to 0.85 V at ss_cold flipped the done flop of the kit cells,
+* which held without it.
+.options klu bypass=0
 
 * SUPPLY
 * Power-up and search, then one dip to {dip} with edges of {tedge}, held 100 us,

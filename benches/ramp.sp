@@ -2,7 +2,9 @@ irotrip ramp: power-up from 0 V in tramp with EN tied to VDD, search, then a ret
 .include ../top/irotrip.spice
 .include ../logic/irotrip_logic_cells.spice
 .include clock_ramp.spice
-.options klu bypass=1
+* Device bypass is off: with it, a dip to 0.85 V at ss_cold flipped the done flop of the kit cells,
+* which held without it.
+.options klu bypass=0
 .param tramp=1m
 .param tfall={tramp + 500u}
 .csparam run_end={tramp + 500u + 10u + 50u + tramp + 200u}

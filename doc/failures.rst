@@ -374,15 +374,17 @@ Kit-cell flops flipped on the return from a dip, with por_n high
   logic testbench flips each of the 12 held flops in turn and the search's flops after calibration.
   A flip of a bit and of its inverted copy together would still pass the check unseen.
 
-Done flag lost in dips to 0.65 to 0.85 V at ss_cold, with por_n high
+Done flag lost in dips to 0.65 to 0.85 V at ss_cold, through device bypass
   In the first CI run after the clock's corners went along the whole edge, brownout_cells at ss_cold
   cleared the dips to 0.65, 0.75 and 0.85 V (20 us edges) through the held-state check, with por_n
   high, where the release run had kept the 0.75 and 0.85 V dips and cleared the 0.65 V one through
   por_n. A rerun of the 0.85 V dip with saved waveforms showed the done flag flip 17 us into the fall,
   at a supply of 0.96 V, with the clock stopped and por_n high, while the comparator's good toggled;
   the same run with the power-on clear as it was before the return fix flipped the done flag at the
-  bottom of the dip. No dip left a mix, and a part so cleared reads as uncalibrated with RST_N low
-  and calibrates again as after a power-on. Why the flop loses its state at that supply is not found.
+  bottom of the dip. The same dip with device bypass off kept the code, CAL_DONE and RST_N. No dip
+  had left a mix, but the outcomes at ss_cold were those of the simulator, so brownout_cells and the
+  ramp bench, whose supplies go through the flops' low range, now run without device bypass. The
+  idle and logic_cells benches, which stay at the corner supply once calibrated, keep it.
 
 Kit-cell search kept a wrong bit at ss_cold
   ngspice lost breakpoints of the periodic pulse clock to round-off (a 5 us delay lost the edges at
@@ -728,6 +730,7 @@ Routed logic made the kit-cell benches too slow
   along every 20 ns edge tripled the steps. KLU cut the time of the same deck by 32% and device
   bypass by another 24%, each with the same flop states at every edge to 140 us. The maximum step
   went from 0.1 to 2 us. The idle bench at tt without KLU and bypass took 451 s and drew 83.193 nA
-  against 83.208 nA with them. The clock's corners were also narrowed to the 30% of each edge where a
+  against 83.208 nA with them. brownout_cells and the ramp bench later lost bypass again (see "Done
+  flag lost in dips to 0.65 to 0.85 V at ss_cold, through device bypass"). The clock's corners were also narrowed to the 30% of each edge where a
   lone kit buffer switches, which made the idle bench at ff_hot fail (see "Idle bench at ff_hot never
   calibrated after the held-state check went in"), and they cover the whole edge again.

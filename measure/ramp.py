@@ -73,8 +73,8 @@ def return_peak_ratio(tran):
     return peak_ratio(time, tran["v(rst_n)"], supply, (supply >= RESET_FROM_V) & (time >= rises[1]))
 
 
-# Device bypass, which the kit-cell transient takes for speed, lets this sweep settle on false points of
-# hundreds of microamps, so the sweep turns it off.
+# Device bypass lets this sweep settle on false points of hundreds of microamps, so the sweep turns it
+# off whatever the deck sets.
 DC_SWEEP = """
 set wr_singlescale
 set wr_vecnames
