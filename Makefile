@@ -49,7 +49,7 @@ benches/clock.spice: scripts/clock_pwl.py
 	python3 scripts/clock_pwl.py $@
 
 benches/clock_ramp.spice: scripts/clock_pwl.py
-	python3 scripts/clock_pwl.py $@ --stop 1.49e-3
+	python3 scripts/clock_pwl.py $@ --stop 1.91e-3
 
 # DRAWN CORE
 layout: build/layout/irotrip_divider.gds build/layout/irotrip_comparator.gds

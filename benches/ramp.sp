@@ -6,8 +6,8 @@ irotrip ramp: power-up from 0 V in tramp with EN tied to VDD, search, then a ret
 * which held without it.
 .options klu bypass=0
 .param tramp=1m
-.param tfall={tramp + 500u}
-.csparam run_end={tramp + 500u + 10u + 50u + tramp + 200u}
+.param tfall={tramp + 920u}
+.csparam run_end={tramp + 920u + 10u + 50u + tramp + 200u}
 
 * SUPPLY
 * Power-up in tramp and one search. The supply then falls to 0 V in 10 us, rests
@@ -16,11 +16,12 @@ vsupply vdd 0 pwl(0 0 {tramp} {vdd} {tfall} {vdd} {tfall + 10u} 0 {tfall + 60u} 
 + {tfall + 260u + tramp} {vdd})
 
 * CHIP SIDE
-* The clock's PWL runs long enough for the search after the 1 ms ramp. It is cut
-* in a low phase 483 us after the ramp, some 50 us after CAL_DONE, since every
-* cycle of the kit cells costs seconds, and stays stopped through the return.
+* The clock's PWL runs long enough for a repeated search after the 1 ms ramp.
+* It is cut in a low phase 903 us after the ramp, room for a search and one
+* repeat, since every cycle of the kit cells costs seconds, and stays stopped
+* through the return.
 xclock clock_run irotrip_clock
-bclock clk_src 0 v = v(clock_run) * u({tramp + 483u} - time)
+bclock clk_src 0 v = v(clock_run) * u({tramp + 903u} - time)
 rclk clk_src clk 1k
 ren vdd en 100k
 vcal cal_src 0 0.54
